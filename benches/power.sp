@@ -1,0 +1,18 @@
+ldd core power with prbs7 data and every code at maximum
+.include harness.sp
+.include stimulus/prbs7.sp
+.param modcode=31 dlycode=7 peacode=7 pe_off=0 force_en=0 force_val=0 rep_en=0
+.param vdd=1.8 vld=3.3
+
+.control
+set num_threads=1
+save i(vsupply) VDD
+tran 0.5p 64.8n 0 2p
+
+* the judged period of prbs7, after 20 bits of lead-in
+meas tran supply_current avg i(vsupply) from=10n to=60.8n
+meas tran supply_voltage avg v(VDD) from=10n to=60.8n
+let core_mw = -supply_current * supply_voltage * 1000
+print core_mw
+.endc
+.end

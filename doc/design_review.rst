@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by
+reviewers who had no part in it and who worked each case by hand from the plan
+and the kit's model cards. The table keeps each fault, its severity, the change
+to the plan and the bench or run that covers it. A second reading of the plan
+added the cases S1 to S5, which were then run on the first-cut circuit where
+a circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At tt with MOD 31 and PEA 7 a 0.4 pF coupler swung by 0.3 to 0.45 V
+       injects 0.13 to 0.18 pC per edge, where 0.6 to 0.9 pC would cancel the
+       ring, and a doublet that starts at the edge acts in quadrature to it.
+     - breaks the function
+     - Couplers of 1.5 pF with load resistors near the loop impedance act as
+       an RC snubber, and the pulse (tail up to 8 mA) adds charge in the
+       phase that the tt sweep finds for the delay code and polarity.
+     - ring bench (overshoot with and without the pulse), prbs7 at every
+       corner, the sweep record
+   * - R2
+     - At ss_cold and ff_cold (VLD 3.0 V, -40 C) the undamped pad rings by
+       about 1 V on a rising laser current and dips to 0.4 to 0.65 V, below
+       the stack's compliance, so the switch current sags on rising edges only.
+     - breaks the function
+     - The stack must carry the full current down to the dip of the damped
+       design with the off side still off. The model must carry the limit.
+     - ring bench (pad minimum), bias bench, model agreement (not built)
+   * - R3
+     - A bulk-at-ground cascode at ss_cold has a threshold of 1.17 to 1.25 V,
+       so a VCAS of 2.2 V leaves too little overdrive, and at ff_hot the
+       switch drain falls under the tail.
+     - breaks the function
+     - VCAS is raised to about 2.7 V and made from VLD inside ldd_switch;
+       the cascode is 1 mm wide and its capacitance is counted in the ring.
+     - bias bench (VCAS, drains, thin-oxide stress at VLD 3.0 and 3.6 V)
+   * - R4
+     - At ss_cold with resistors high a 0.3 V common-mode drop leaves the
+       tail at 0.29 V, under the 0.3 V the DAC bits need.
+     - degrades margin
+     - The stage-3 common-mode drop is cut to 0.2 V at most.
+     - bias bench (tail voltage at every corner)
+   * - R5
+     - A 1.2% sigma of full scale gives a 3-sigma error of up to 4.4%, and a
+       reference diode at 0.75 V against bits at 0.45 V adds a few percent
+       through channel-length modulation.
+     - breaks fullscale_error_mc
+     - Sigma budget 0.8%; one wide reference device; reference drain held at
+       the tail voltage.
+     - fullscale bench, 30 samples; swing bench
+   * - R6
+     - A MOD 15 to 16 step switches the 16 mA bit's gate onto the shared
+       bias line, pulls it under threshold, and every tail stops for about
+       80 bits while IREF recharges it.
+     - breaks the function at each code change
+     - The bits get their own bias line VBD, decoupled by ten times the
+       largest bit gate, and the other tails a separate line VBN.
+     - codestep bench (VBN excursion, settling of the modulation)
+   * - R7
+     - Seven steps of at most 25 ps span 175 ps, while the tuned span moves
+       by +-20% with R times C, so no single line spans 120 to 260 ps at
+       every corner.
+     - breaks the function
+     - A fixed offset plus a tuned span, covering 120 to 260 ps at every
+       corner in steps of at most 30 ps.
+     - delay bench (window for every code at every corner)
+   * - R8
+     - With VCAS at 2.2 V at ff_cold the switch enters triode and the
+       off-side gate comes within tens of millivolts of turning on.
+     - degrades margin
+     - Covered by the R3 and R4 fixes; the off-side margin is printed.
+     - bias bench (off-side margin at every corner)
+   * - S1
+     - The binding rows are read on the schematic, while the specification
+       reads them on the extracted core. A routed core with 0.2 pF more at
+       OUTP would move jitter without failing any row.
+     - breaks sign-off once the core is drawn
+     - Not built yet. When ldd_core is drawn, it gets its own configuration
+       of kind analog (DRC, LVS, extracted simulation) and every transistor
+       bench simulates the extracted core.
+     - pending list (drawn core)
+   * - S2
+     - Through the coupler, the ring drives the pulse stage's load node
+       above VDD (about 2.4 V at ff_cold), so pulse devices whose drains sit
+       on it would see more than 1.98 V.
+     - breaks the thin-oxide limit
+     - Thick-oxide cascodes sit between the pulse pairs and the coupler
+       nodes.
+     - ring bench (largest thin-oxide voltage in the pulse stage, with the
+       pulse off and on)
+   * - S3
+     - A divider from VLD that gives 2.6 V at 3.0 V gives 3.12 V at 3.6 V,
+       and the off-side switch drain then overstresses the thin-oxide pair.
+     - breaks the thin-oxide limit
+     - VCAS is VDD plus the gate-source voltage of a low-density thick-oxide
+       diode fed from VLD, so the cascode's threshold cancels and VLD hardly
+       matters, and a small bleed on each switch drain keeps the off side
+       from floating up. VCAS still leaves the 2.6 to 2.8 V window at ss_hot
+       and ff_cold while the thin-oxide limit holds.
+     - bias bench at VLD 3.0 and 3.6 V at every corner
+   * - S4
+     - Nothing measures that both outputs see equal coupling capacitance; a
+       longer PN route could add 100 fF unseen.
+     - breaks a requirement once the core is drawn
+     - Not built yet. The drawn core gets a row comparing extracted P to
+       OUTP and PN to OUTN capacitance.
+     - pending list (coupling balance)
+   * - S5
+     - Forcing the data is never run on the analog macro, so swapped force
+       outputs or data feedthrough would pass every bench.
+     - breaks the production test
+     - The swing bench sets FORCE_EN with FORCE_VAL 0 and 1 while the data
+       toggle.
+     - swing bench (forced levels and ripple at every corner)

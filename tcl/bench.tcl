@@ -1,0 +1,100 @@
+namespace eval ldd::bench {}
+
+# deck around ldd_top: models (header lines), cells, harness, data, codes and
+# the control lines that run it
+proc ldd::bench::deck {root title header codes stimulus control} {
+    set lines [list "* $title"]
+    lappend lines {*}$header
+    lappend lines ".include [file join $root benches harness.sp]"
+    lappend lines ".include $stimulus"
+    set params {}
+    foreach name {modcode dlycode peacode pe_off force_en force_val rep_en} {
+        lappend params "$name=[dict get $codes $name]"
+    }
+    lappend lines ".param [join $params]"
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set norefvalue"
+    lappend lines {*}$control
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# transient over a pattern of bits, die current written to file
+proc ldd::bench::pattern_run {bits file} {
+    set stop [expr {$ldd::timing::start + ([llength $bits] + 2) * $ldd::timing::ui}]
+    return [list "save IMONP" "tran 2p $stop 0 2p" "wrdata $file v(IMONP)"]
+}
+
+# the kit's model files for a corner, as signoff's header lists them
+proc ldd::bench::kit_header {pdk process res cap temp vdd vld} {
+    set combined [file join $pdk libs.tech combined]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
+    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_nom.spice \
+            continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${res}__cap_${cap}.spice rescap/res_${res}__cap_${cap}__lin.spice] {
+        lappend lines ".include [file join $combined $file]"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".param vld=$vld"
+    return $lines
+}
+
+# kit's own settings for the combined models, one thread
+proc ldd::bench::spiceinit {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $handle
+}
+
+# runs a deck in its folder; any error or a missing output fails
+proc ldd::bench::run {folder deck outputs} {
+    spiceinit $folder
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set cpu_file [file join $folder [file rootname [file tail $deck]].cpu]
+    set command "cd [list $folder] && { TIMEFORMAT='%U %S'; time ngspice -b [list [file tail $deck]] > [list $log] 2>&1; } 2> [list $cpu_file]"
+    set status [catch {exec bash -c $command} message]
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on $deck: $message\n[string range $text end-2000 end]"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
+            error "ngspice reported a fault in $deck: $line"
+        }
+    }
+    foreach output $outputs {
+        if {![file exists [file join $folder $output]]} {
+            error "ngspice wrote no $output for $deck"
+        }
+    }
+    set handle [open $cpu_file r]
+    lassign [read $handle] user system
+    close $handle
+    return [expr {$user + $system}]
+}
+
+# dly and pea codes of a corner from the committed table
+proc ldd::bench::codes_for {table corner} {
+    set handle [open $table r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "corner"} continue
+        if {[llength $fields] < 3} {error "$table: short line: $line"}
+        lassign $fields name dly pea
+        if {$name eq $corner} {
+            if {![string is integer -strict $dly] || ![string is integer -strict $pea]
+                    || $dly < 0 || $dly > 7 || $pea < 0 || $pea > 7} {
+                error "$table: bad codes for $corner: $line"
+            }
+            return [list $dly $pea]
+        }
+    }
+    error "$table: no codes for corner $corner"
+}

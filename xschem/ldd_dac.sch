@@ -1,0 +1,1514 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=MOD0}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=MOD1}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=MOD2}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=MOD3}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=MOD4}
+C {devices/ipin.sym} -400 -440 0 0 {name=p9 lab=REP_EN}
+C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=VCAS}
+C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=VBN}
+C {devices/iopin.sym} -400 -380 0 0 {name=p12 lab=TAIL}
+C {devices/iopin.sym} -400 -360 0 0 {name=p13 lab=ATEST}
+T {reference} 0 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MREF
+W=24
+L=1.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=p14 lab=XREF}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=p15 lab=VSS}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=p16 lab=IREF}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=p17 lab=VSS}
+T {100 uA, 24/1.2 for 0.7% sigma of full scale} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MREFSW
+W=1.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -730 0 0 {name=p18 lab=IREF}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=p19 lab=XREF}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=p20 lab=VSW}
+C {devices/lab_pin.sym} 20 -700 0 0 {name=p21 lab=VSS}
+T {switch replica holds the drain at the tail voltage, 1.5 um matches it at tt} 60 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -460 0 0 {name=RSWTOP
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -490 0 0 {name=p22 lab=VDD}
+C {devices/lab_pin.sym} 0 -430 0 0 {name=p23 lab=VSW}
+C {devices/lab_pin.sym} -20 -460 0 0 {name=p24 lab=VSS}
+T {switch gate level, VDD less 11%} 40 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -360 0 0 {name=RSWBOT
+L=160
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -390 0 0 {name=p25 lab=VSW}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=p26 lab=VSS}
+C {devices/lab_pin.sym} -20 -360 0 0 {name=p27 lab=VSS}
+C {sky130_fd_pr/res_generic_po.sym} 300 -700 0 0 {name=RISO
+W=1
+L=4
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -730 0 0 {name=p28 lab=IREF}
+C {devices/lab_pin.sym} 300 -670 0 0 {name=p29 lab=VBD}
+T {about 200 ohm, splits the pin from the bias line} 340 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -560 0 0 {name=MDECBD
+W=800
+L=10
+nf=8
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=p30 lab=VSS}
+C {devices/lab_pin.sym} 320 -530 0 0 {name=p31 lab=VSS}
+C {devices/lab_pin.sym} 280 -560 0 0 {name=p32 lab=VBD}
+C {devices/lab_pin.sym} 320 -560 0 0 {name=p33 lab=VSS}
+T {290 pF, ten times the 16 mA gates (27 pF)} 360 -580 0 0 0.2 0.2 {}
+T {VBN branch} 700 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MCOPYSW
+W=1.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -630 0 0 {name=p34 lab=PDIODE}
+C {devices/lab_pin.sym} 720 -570 0 0 {name=p35 lab=XCOPY}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=p36 lab=VSW}
+C {devices/lab_pin.sym} 720 -600 0 0 {name=p37 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MCOPY
+W=24
+L=1.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -530 0 0 {name=p38 lab=XCOPY}
+C {devices/lab_pin.sym} 720 -470 0 0 {name=p39 lab=VSS}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=p40 lab=VBNREF}
+C {devices/lab_pin.sym} 720 -500 0 0 {name=p41 lab=VSS}
+T {100 uA copy of the reference} 760 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -380 0 0 {name=RFILT
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 700 -410 0 0 {name=p42 lab=IREF}
+C {devices/lab_pin.sym} 700 -350 0 0 {name=p43 lab=VBNREF}
+C {devices/lab_pin.sym} 680 -380 0 0 {name=p44 lab=VSS}
+T {200k with 20 pF keeps code steps off VBN} 740 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=MDECFILT
+W=300
+L=10
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -290 0 0 {name=p45 lab=VSS}
+C {devices/lab_pin.sym} 720 -230 0 0 {name=p46 lab=VSS}
+C {devices/lab_pin.sym} 680 -260 0 0 {name=p47 lab=VBNREF}
+C {devices/lab_pin.sym} 720 -260 0 0 {name=p48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -720 0 0 {name=MPDIODE
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -750 0 0 {name=p49 lab=VDD}
+C {devices/lab_pin.sym} 720 -690 0 0 {name=p50 lab=PDIODE}
+C {devices/lab_pin.sym} 680 -720 0 0 {name=p51 lab=PDIODE}
+C {devices/lab_pin.sym} 720 -720 0 0 {name=p52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -720 0 0 {name=MPMIRROR
+W=8
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -750 0 0 {name=p53 lab=VDD}
+C {devices/lab_pin.sym} 1020 -690 0 0 {name=p54 lab=VBN}
+C {devices/lab_pin.sym} 980 -720 0 0 {name=p55 lab=PDIODE}
+C {devices/lab_pin.sym} 1020 -720 0 0 {name=p56 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MVBN
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=p57 lab=VBN}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=p58 lab=VSS}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=p59 lab=VBN}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=p60 lab=VSS}
+T {unit tail diode, 100 uA} 1060 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -480 0 0 {name=MDECBN
+W=100
+L=7
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -510 0 0 {name=p61 lab=VSS}
+C {devices/lab_pin.sym} 1020 -450 0 0 {name=p62 lab=VSS}
+C {devices/lab_pin.sym} 980 -480 0 0 {name=p63 lab=VBN}
+C {devices/lab_pin.sym} 1020 -480 0 0 {name=p64 lab=VSS}
+T {5 pF on VBN} 1060 -500 0 0 0.2 0.2 {}
+T {code and test inputs} 0 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MINVA0P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=p65 lab=VDD}
+C {devices/lab_pin.sym} 20 -10 0 0 {name=p66 lab=MODB0}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=p67 lab=MOD0}
+C {devices/lab_pin.sym} 20 -40 0 0 {name=p68 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MINVA0N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 10 0 0 {name=p69 lab=MODB0}
+C {devices/lab_pin.sym} 20 70 0 0 {name=p70 lab=VSS}
+C {devices/lab_pin.sym} -20 40 0 0 {name=p71 lab=MOD0}
+C {devices/lab_pin.sym} 20 40 0 0 {name=p72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MINVB0P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 130 0 0 {name=p73 lab=VDD}
+C {devices/lab_pin.sym} 20 190 0 0 {name=p74 lab=MODE0}
+C {devices/lab_pin.sym} -20 160 0 0 {name=p75 lab=MODB0}
+C {devices/lab_pin.sym} 20 160 0 0 {name=p76 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MINVB0N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 210 0 0 {name=p77 lab=MODE0}
+C {devices/lab_pin.sym} 20 270 0 0 {name=p78 lab=VSS}
+C {devices/lab_pin.sym} -20 240 0 0 {name=p79 lab=MODB0}
+C {devices/lab_pin.sym} 20 240 0 0 {name=p80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MINVA1P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=p81 lab=VDD}
+C {devices/lab_pin.sym} 320 -10 0 0 {name=p82 lab=MODB1}
+C {devices/lab_pin.sym} 280 -40 0 0 {name=p83 lab=MOD1}
+C {devices/lab_pin.sym} 320 -40 0 0 {name=p84 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=MINVA1N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 10 0 0 {name=p85 lab=MODB1}
+C {devices/lab_pin.sym} 320 70 0 0 {name=p86 lab=VSS}
+C {devices/lab_pin.sym} 280 40 0 0 {name=p87 lab=MOD1}
+C {devices/lab_pin.sym} 320 40 0 0 {name=p88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=MINVB1P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 130 0 0 {name=p89 lab=VDD}
+C {devices/lab_pin.sym} 320 190 0 0 {name=p90 lab=MODE1}
+C {devices/lab_pin.sym} 280 160 0 0 {name=p91 lab=MODB1}
+C {devices/lab_pin.sym} 320 160 0 0 {name=p92 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 240 0 0 {name=MINVB1N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 210 0 0 {name=p93 lab=MODE1}
+C {devices/lab_pin.sym} 320 270 0 0 {name=p94 lab=VSS}
+C {devices/lab_pin.sym} 280 240 0 0 {name=p95 lab=MODB1}
+C {devices/lab_pin.sym} 320 240 0 0 {name=p96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -40 0 0 {name=MINVA2P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=p97 lab=VDD}
+C {devices/lab_pin.sym} 620 -10 0 0 {name=p98 lab=MODB2}
+C {devices/lab_pin.sym} 580 -40 0 0 {name=p99 lab=MOD2}
+C {devices/lab_pin.sym} 620 -40 0 0 {name=p100 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=MINVA2N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 10 0 0 {name=p101 lab=MODB2}
+C {devices/lab_pin.sym} 620 70 0 0 {name=p102 lab=VSS}
+C {devices/lab_pin.sym} 580 40 0 0 {name=p103 lab=MOD2}
+C {devices/lab_pin.sym} 620 40 0 0 {name=p104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MINVB2P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 130 0 0 {name=p105 lab=VDD}
+C {devices/lab_pin.sym} 620 190 0 0 {name=p106 lab=MODE2}
+C {devices/lab_pin.sym} 580 160 0 0 {name=p107 lab=MODB2}
+C {devices/lab_pin.sym} 620 160 0 0 {name=p108 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MINVB2N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 210 0 0 {name=p109 lab=MODE2}
+C {devices/lab_pin.sym} 620 270 0 0 {name=p110 lab=VSS}
+C {devices/lab_pin.sym} 580 240 0 0 {name=p111 lab=MODB2}
+C {devices/lab_pin.sym} 620 240 0 0 {name=p112 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -40 0 0 {name=MINVA3P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=p113 lab=VDD}
+C {devices/lab_pin.sym} 920 -10 0 0 {name=p114 lab=MODB3}
+C {devices/lab_pin.sym} 880 -40 0 0 {name=p115 lab=MOD3}
+C {devices/lab_pin.sym} 920 -40 0 0 {name=p116 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=MINVA3N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 10 0 0 {name=p117 lab=MODB3}
+C {devices/lab_pin.sym} 920 70 0 0 {name=p118 lab=VSS}
+C {devices/lab_pin.sym} 880 40 0 0 {name=p119 lab=MOD3}
+C {devices/lab_pin.sym} 920 40 0 0 {name=p120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MINVB3P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 130 0 0 {name=p121 lab=VDD}
+C {devices/lab_pin.sym} 920 190 0 0 {name=p122 lab=MODE3}
+C {devices/lab_pin.sym} 880 160 0 0 {name=p123 lab=MODB3}
+C {devices/lab_pin.sym} 920 160 0 0 {name=p124 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MINVB3N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 210 0 0 {name=p125 lab=MODE3}
+C {devices/lab_pin.sym} 920 270 0 0 {name=p126 lab=VSS}
+C {devices/lab_pin.sym} 880 240 0 0 {name=p127 lab=MODB3}
+C {devices/lab_pin.sym} 920 240 0 0 {name=p128 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -40 0 0 {name=MINVA4P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=p129 lab=VDD}
+C {devices/lab_pin.sym} 1220 -10 0 0 {name=p130 lab=MODB4}
+C {devices/lab_pin.sym} 1180 -40 0 0 {name=p131 lab=MOD4}
+C {devices/lab_pin.sym} 1220 -40 0 0 {name=p132 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 40 0 0 {name=MINVA4N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 10 0 0 {name=p133 lab=MODB4}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=p134 lab=VSS}
+C {devices/lab_pin.sym} 1180 40 0 0 {name=p135 lab=MOD4}
+C {devices/lab_pin.sym} 1220 40 0 0 {name=p136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MINVB4P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=p137 lab=VDD}
+C {devices/lab_pin.sym} 1220 190 0 0 {name=p138 lab=MODE4}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=p139 lab=MODB4}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=p140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MINVB4N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 210 0 0 {name=p141 lab=MODE4}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=p142 lab=VSS}
+C {devices/lab_pin.sym} 1180 240 0 0 {name=p143 lab=MODB4}
+C {devices/lab_pin.sym} 1220 240 0 0 {name=p144 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -40 0 0 {name=MINVARP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -70 0 0 {name=p145 lab=VDD}
+C {devices/lab_pin.sym} 1520 -10 0 0 {name=p146 lab=REPB}
+C {devices/lab_pin.sym} 1480 -40 0 0 {name=p147 lab=REP_EN}
+C {devices/lab_pin.sym} 1520 -40 0 0 {name=p148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 40 0 0 {name=MINVARN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 10 0 0 {name=p149 lab=REPB}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=p150 lab=VSS}
+C {devices/lab_pin.sym} 1480 40 0 0 {name=p151 lab=REP_EN}
+C {devices/lab_pin.sym} 1520 40 0 0 {name=p152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 160 0 0 {name=MINVBRP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=p153 lab=VDD}
+C {devices/lab_pin.sym} 1520 190 0 0 {name=p154 lab=REPE}
+C {devices/lab_pin.sym} 1480 160 0 0 {name=p155 lab=REPB}
+C {devices/lab_pin.sym} 1520 160 0 0 {name=p156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 240 0 0 {name=MINVBRN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 210 0 0 {name=p157 lab=REPE}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=p158 lab=VSS}
+C {devices/lab_pin.sym} 1480 240 0 0 {name=p159 lab=REPB}
+C {devices/lab_pin.sym} 1520 240 0 0 {name=p160 lab=VSS}
+T {bits, gate switched onto VBD} 0 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MGN0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 570 0 0 {name=p161 lab=BG0}
+C {devices/lab_pin.sym} 20 630 0 0 {name=p162 lab=VBD}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p163 lab=MODE0}
+C {devices/lab_pin.sym} 20 600 0 0 {name=p164 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MGP0
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 0 {name=p165 lab=VBD}
+C {devices/lab_pin.sym} 20 750 0 0 {name=p166 lab=BG0}
+C {devices/lab_pin.sym} -20 720 0 0 {name=p167 lab=MODB0}
+C {devices/lab_pin.sym} 20 720 0 0 {name=p168 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MGOFF0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 810 0 0 {name=p169 lab=BG0}
+C {devices/lab_pin.sym} 20 870 0 0 {name=p170 lab=VSS}
+C {devices/lab_pin.sym} -20 840 0 0 {name=p171 lab=MODB0}
+C {devices/lab_pin.sym} 20 840 0 0 {name=p172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MBIT0
+W=240
+L=1.2
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 950 0 0 {name=p173 lab=TAIL}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=p174 lab=VSS}
+C {devices/lab_pin.sym} -20 980 0 0 {name=p175 lab=BG0}
+C {devices/lab_pin.sym} 20 980 0 0 {name=p176 lab=VSS}
+T {1 mA} 60 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MGN1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 570 0 0 {name=p177 lab=BG1}
+C {devices/lab_pin.sym} 420 630 0 0 {name=p178 lab=VBD}
+C {devices/lab_pin.sym} 380 600 0 0 {name=p179 lab=MODE1}
+C {devices/lab_pin.sym} 420 600 0 0 {name=p180 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MGP1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 690 0 0 {name=p181 lab=VBD}
+C {devices/lab_pin.sym} 420 750 0 0 {name=p182 lab=BG1}
+C {devices/lab_pin.sym} 380 720 0 0 {name=p183 lab=MODB1}
+C {devices/lab_pin.sym} 420 720 0 0 {name=p184 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=MGOFF1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 810 0 0 {name=p185 lab=BG1}
+C {devices/lab_pin.sym} 420 870 0 0 {name=p186 lab=VSS}
+C {devices/lab_pin.sym} 380 840 0 0 {name=p187 lab=MODB1}
+C {devices/lab_pin.sym} 420 840 0 0 {name=p188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=MBIT1
+W=480
+L=1.2
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 950 0 0 {name=p189 lab=TAIL}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=p190 lab=VSS}
+C {devices/lab_pin.sym} 380 980 0 0 {name=p191 lab=BG1}
+C {devices/lab_pin.sym} 420 980 0 0 {name=p192 lab=VSS}
+T {2 mA} 460 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MGN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 570 0 0 {name=p193 lab=BG2}
+C {devices/lab_pin.sym} 820 630 0 0 {name=p194 lab=VBD}
+C {devices/lab_pin.sym} 780 600 0 0 {name=p195 lab=MODE2}
+C {devices/lab_pin.sym} 820 600 0 0 {name=p196 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 720 0 0 {name=MGP2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 690 0 0 {name=p197 lab=VBD}
+C {devices/lab_pin.sym} 820 750 0 0 {name=p198 lab=BG2}
+C {devices/lab_pin.sym} 780 720 0 0 {name=p199 lab=MODB2}
+C {devices/lab_pin.sym} 820 720 0 0 {name=p200 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 840 0 0 {name=MGOFF2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 810 0 0 {name=p201 lab=BG2}
+C {devices/lab_pin.sym} 820 870 0 0 {name=p202 lab=VSS}
+C {devices/lab_pin.sym} 780 840 0 0 {name=p203 lab=MODB2}
+C {devices/lab_pin.sym} 820 840 0 0 {name=p204 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 980 0 0 {name=MBIT2
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 950 0 0 {name=p205 lab=TAIL}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=p206 lab=VSS}
+C {devices/lab_pin.sym} 780 980 0 0 {name=p207 lab=BG2}
+C {devices/lab_pin.sym} 820 980 0 0 {name=p208 lab=VSS}
+T {4 mA} 860 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MGN3
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=p209 lab=BG3}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=p210 lab=VBD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=p211 lab=MODE3}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=p212 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=MGP3
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 690 0 0 {name=p213 lab=VBD}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=p214 lab=BG3}
+C {devices/lab_pin.sym} 1180 720 0 0 {name=p215 lab=MODB3}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=p216 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 840 0 0 {name=MGOFF3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 810 0 0 {name=p217 lab=BG3}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=p218 lab=VSS}
+C {devices/lab_pin.sym} 1180 840 0 0 {name=p219 lab=MODB3}
+C {devices/lab_pin.sym} 1220 840 0 0 {name=p220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 980 0 0 {name=MBIT3A
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 950 0 0 {name=p221 lab=TAIL}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=p222 lab=VSS}
+C {devices/lab_pin.sym} 1180 980 0 0 {name=p223 lab=BG3}
+C {devices/lab_pin.sym} 1220 980 0 0 {name=p224 lab=VSS}
+T {8 mA, 2 devices of 4 mA, the kit bins end at 1010 um} 1260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MBIT3B
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=p225 lab=TAIL}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=p226 lab=VSS}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=p227 lab=BG3}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=p228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MGN4
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=p229 lab=BG4}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=p230 lab=VBD}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=p231 lab=MODE4}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=p232 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 720 0 0 {name=MGP4
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 690 0 0 {name=p233 lab=VBD}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=p234 lab=BG4}
+C {devices/lab_pin.sym} 1580 720 0 0 {name=p235 lab=MODB4}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=p236 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 840 0 0 {name=MGOFF4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 810 0 0 {name=p237 lab=BG4}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=p238 lab=VSS}
+C {devices/lab_pin.sym} 1580 840 0 0 {name=p239 lab=MODB4}
+C {devices/lab_pin.sym} 1620 840 0 0 {name=p240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 980 0 0 {name=MBIT4A
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 950 0 0 {name=p241 lab=TAIL}
+C {devices/lab_pin.sym} 1620 1010 0 0 {name=p242 lab=VSS}
+C {devices/lab_pin.sym} 1580 980 0 0 {name=p243 lab=BG4}
+C {devices/lab_pin.sym} 1620 980 0 0 {name=p244 lab=VSS}
+T {16 mA, 4 devices of 4 mA, the kit bins end at 1010 um} 1660 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MBIT4B
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1070 0 0 {name=p245 lab=TAIL}
+C {devices/lab_pin.sym} 1620 1130 0 0 {name=p246 lab=VSS}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=p247 lab=BG4}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=p248 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1220 0 0 {name=MBIT4C
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1190 0 0 {name=p249 lab=TAIL}
+C {devices/lab_pin.sym} 1620 1250 0 0 {name=p250 lab=VSS}
+C {devices/lab_pin.sym} 1580 1220 0 0 {name=p251 lab=BG4}
+C {devices/lab_pin.sym} 1620 1220 0 0 {name=p252 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1340 0 0 {name=MBIT4D
+W=960
+L=1.2
+nf=80
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1310 0 0 {name=p253 lab=TAIL}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=p254 lab=VSS}
+C {devices/lab_pin.sym} 1580 1340 0 0 {name=p255 lab=BG4}
+C {devices/lab_pin.sym} 1620 1340 0 0 {name=p256 lab=VSS}
+T {replica at 1/100, on ATEST while REP_EN is high} 2100 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRN0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=p257 lab=RG0}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=p258 lab=BG0}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=p259 lab=REPE}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=p260 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=MRP0
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 690 0 0 {name=p261 lab=BG0}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=p262 lab=RG0}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=p263 lab=REPB}
+C {devices/lab_pin.sym} 2120 720 0 0 {name=p264 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MROFF0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 810 0 0 {name=p265 lab=RG0}
+C {devices/lab_pin.sym} 2120 870 0 0 {name=p266 lab=VSS}
+C {devices/lab_pin.sym} 2080 840 0 0 {name=p267 lab=REPB}
+C {devices/lab_pin.sym} 2120 840 0 0 {name=p268 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 980 0 0 {name=MRBIT0
+W=2.4
+L=1.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 950 0 0 {name=p269 lab=RTAIL}
+C {devices/lab_pin.sym} 2120 1010 0 0 {name=p270 lab=VSS}
+C {devices/lab_pin.sym} 2080 980 0 0 {name=p271 lab=RG0}
+C {devices/lab_pin.sym} 2120 980 0 0 {name=p272 lab=VSS}
+T {10 uA} 2160 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MRN1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 570 0 0 {name=p273 lab=RG1}
+C {devices/lab_pin.sym} 2520 630 0 0 {name=p274 lab=BG1}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=p275 lab=REPE}
+C {devices/lab_pin.sym} 2520 600 0 0 {name=p276 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 720 0 0 {name=MRP1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 690 0 0 {name=p277 lab=BG1}
+C {devices/lab_pin.sym} 2520 750 0 0 {name=p278 lab=RG1}
+C {devices/lab_pin.sym} 2480 720 0 0 {name=p279 lab=REPB}
+C {devices/lab_pin.sym} 2520 720 0 0 {name=p280 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 840 0 0 {name=MROFF1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 810 0 0 {name=p281 lab=RG1}
+C {devices/lab_pin.sym} 2520 870 0 0 {name=p282 lab=VSS}
+C {devices/lab_pin.sym} 2480 840 0 0 {name=p283 lab=REPB}
+C {devices/lab_pin.sym} 2520 840 0 0 {name=p284 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 980 0 0 {name=MRBIT1
+W=4.8
+L=1.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 950 0 0 {name=p285 lab=RTAIL}
+C {devices/lab_pin.sym} 2520 1010 0 0 {name=p286 lab=VSS}
+C {devices/lab_pin.sym} 2480 980 0 0 {name=p287 lab=RG1}
+C {devices/lab_pin.sym} 2520 980 0 0 {name=p288 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MRN2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 570 0 0 {name=p289 lab=RG2}
+C {devices/lab_pin.sym} 2920 630 0 0 {name=p290 lab=BG2}
+C {devices/lab_pin.sym} 2880 600 0 0 {name=p291 lab=REPE}
+C {devices/lab_pin.sym} 2920 600 0 0 {name=p292 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 720 0 0 {name=MRP2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 690 0 0 {name=p293 lab=BG2}
+C {devices/lab_pin.sym} 2920 750 0 0 {name=p294 lab=RG2}
+C {devices/lab_pin.sym} 2880 720 0 0 {name=p295 lab=REPB}
+C {devices/lab_pin.sym} 2920 720 0 0 {name=p296 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 840 0 0 {name=MROFF2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 810 0 0 {name=p297 lab=RG2}
+C {devices/lab_pin.sym} 2920 870 0 0 {name=p298 lab=VSS}
+C {devices/lab_pin.sym} 2880 840 0 0 {name=p299 lab=REPB}
+C {devices/lab_pin.sym} 2920 840 0 0 {name=p300 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 980 0 0 {name=MRBIT2
+W=9.6
+L=1.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 950 0 0 {name=p301 lab=RTAIL}
+C {devices/lab_pin.sym} 2920 1010 0 0 {name=p302 lab=VSS}
+C {devices/lab_pin.sym} 2880 980 0 0 {name=p303 lab=RG2}
+C {devices/lab_pin.sym} 2920 980 0 0 {name=p304 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=MRN3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 570 0 0 {name=p305 lab=RG3}
+C {devices/lab_pin.sym} 3320 630 0 0 {name=p306 lab=BG3}
+C {devices/lab_pin.sym} 3280 600 0 0 {name=p307 lab=REPE}
+C {devices/lab_pin.sym} 3320 600 0 0 {name=p308 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 720 0 0 {name=MRP3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 690 0 0 {name=p309 lab=BG3}
+C {devices/lab_pin.sym} 3320 750 0 0 {name=p310 lab=RG3}
+C {devices/lab_pin.sym} 3280 720 0 0 {name=p311 lab=REPB}
+C {devices/lab_pin.sym} 3320 720 0 0 {name=p312 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 840 0 0 {name=MROFF3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 810 0 0 {name=p313 lab=RG3}
+C {devices/lab_pin.sym} 3320 870 0 0 {name=p314 lab=VSS}
+C {devices/lab_pin.sym} 3280 840 0 0 {name=p315 lab=REPB}
+C {devices/lab_pin.sym} 3320 840 0 0 {name=p316 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 980 0 0 {name=MRBIT3
+W=19.2
+L=1.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 950 0 0 {name=p317 lab=RTAIL}
+C {devices/lab_pin.sym} 3320 1010 0 0 {name=p318 lab=VSS}
+C {devices/lab_pin.sym} 3280 980 0 0 {name=p319 lab=RG3}
+C {devices/lab_pin.sym} 3320 980 0 0 {name=p320 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MRN4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 570 0 0 {name=p321 lab=RG4}
+C {devices/lab_pin.sym} 3720 630 0 0 {name=p322 lab=BG4}
+C {devices/lab_pin.sym} 3680 600 0 0 {name=p323 lab=REPE}
+C {devices/lab_pin.sym} 3720 600 0 0 {name=p324 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 720 0 0 {name=MRP4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 690 0 0 {name=p325 lab=BG4}
+C {devices/lab_pin.sym} 3720 750 0 0 {name=p326 lab=RG4}
+C {devices/lab_pin.sym} 3680 720 0 0 {name=p327 lab=REPB}
+C {devices/lab_pin.sym} 3720 720 0 0 {name=p328 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 840 0 0 {name=MROFF4
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 810 0 0 {name=p329 lab=RG4}
+C {devices/lab_pin.sym} 3720 870 0 0 {name=p330 lab=VSS}
+C {devices/lab_pin.sym} 3680 840 0 0 {name=p331 lab=REPB}
+C {devices/lab_pin.sym} 3720 840 0 0 {name=p332 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 980 0 0 {name=MRBIT4
+W=38.4
+L=1.2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 950 0 0 {name=p333 lab=RTAIL}
+C {devices/lab_pin.sym} 3720 1010 0 0 {name=p334 lab=VSS}
+C {devices/lab_pin.sym} 3680 980 0 0 {name=p335 lab=RG4}
+C {devices/lab_pin.sym} 3720 980 0 0 {name=p336 lab=VSS}
+T {160 uA} 3760 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MRSW
+W=3.2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1170 0 0 {name=p337 lab=RDRAIN}
+C {devices/lab_pin.sym} 2120 1230 0 0 {name=p338 lab=RTAIL}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=p339 lab=VSW}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=p340 lab=VSS}
+T {switch at 1/100} 2160 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=MRCAS
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1290 0 0 {name=p341 lab=ATEST}
+C {devices/lab_pin.sym} 2120 1350 0 0 {name=p342 lab=RDRAIN}
+C {devices/lab_pin.sym} 2080 1320 0 0 {name=p343 lab=VCAS}
+C {devices/lab_pin.sym} 2120 1320 0 0 {name=p344 lab=VSS}
+T {cascode at 1/100} 2160 1300 0 0 0.2 0.2 {}

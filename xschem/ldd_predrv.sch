@@ -1,0 +1,411 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=VBN}
+C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=DINP}
+C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=DINN}
+C {devices/ipin.sym} -400 -500 0 0 {name=p6 lab=FORCE_EN}
+C {devices/ipin.sym} -400 -480 0 0 {name=p7 lab=FORCE_VAL}
+C {devices/opin.sym} -400 -460 0 0 {name=p8 lab=TAPP}
+C {devices/opin.sym} -400 -440 0 0 {name=p9 lab=TAPN}
+C {devices/opin.sym} -400 -420 0 0 {name=p10 lab=GP}
+C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=GN}
+T {force complements} -400 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=MENP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 -230 0 0 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} -320 -200 0 0 {name=l13 lab=FORCE_EN}
+C {devices/lab_pin.sym} -280 -170 0 0 {name=l14 lab=ENABLE_B}
+C {devices/lab_pin.sym} -280 -200 0 0 {name=l15 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -60 0 0 {name=MENN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 -90 0 0 {name=l16 lab=ENABLE_B}
+C {devices/lab_pin.sym} -320 -60 0 0 {name=l17 lab=FORCE_EN}
+C {devices/lab_pin.sym} -280 -30 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} -280 -60 0 0 {name=l19 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -300 100 0 0 {name=MVALP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 70 0 0 {name=l20 lab=VDD}
+C {devices/lab_pin.sym} -320 100 0 0 {name=l21 lab=FORCE_VAL}
+C {devices/lab_pin.sym} -280 130 0 0 {name=l22 lab=VALUE_B}
+C {devices/lab_pin.sym} -280 100 0 0 {name=l23 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 240 0 0 {name=MVALN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 210 0 0 {name=l24 lab=VALUE_B}
+C {devices/lab_pin.sym} -320 240 0 0 {name=l25 lab=FORCE_VAL}
+C {devices/lab_pin.sym} -280 270 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} -280 240 0 0 {name=l27 lab=VSS}
+T {stage 1, data or forced level} 0 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 100 -500 0 0 {name=R1P
+W=1.5
+L=12.0
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 -530 0 0 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 100 -470 0 0 {name=l29 lab=TAPP}
+T {400 ohm, 0.4 V at 1 mA} 120 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 300 -500 0 0 {name=R1N
+W=1.5
+L=12.0
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 -530 0 0 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 300 -470 0 0 {name=l31 lab=TAPN}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1DP
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l32 lab=TAPN}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l33 lab=DINP}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l34 lab=DATA_SOURCE}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l35 lab=VSS}
+T {full steer on 0.4 V input} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M1DN
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -330 0 0 {name=l36 lab=TAPP}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l37 lab=DINN}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l38 lab=DATA_SOURCE}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l39 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M1FP
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l40 lab=TAPN}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l41 lab=FORCE_VAL}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l42 lab=FORCE_SOURCE}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l43 lab=VSS}
+T {driven rail to rail} 440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M1FN
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l44 lab=TAPP}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l45 lab=VALUE_B}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l46 lab=FORCE_SOURCE}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M1SD
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=l48 lab=DATA_SOURCE}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l49 lab=ENABLE_B}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l50 lab=TAIL1}
+C {devices/lab_pin.sym} 120 -100 0 0 {name=l51 lab=VSS}
+T {select switch, triode when on} 140 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M1SF
+W=10
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -130 0 0 {name=l52 lab=FORCE_SOURCE}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l53 lab=FORCE_EN}
+C {devices/lab_pin.sym} 520 -70 0 0 {name=l54 lab=TAIL1}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=l55 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M1T
+W=40
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l56 lab=TAIL1}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l57 lab=VBN}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 320 100 0 0 {name=l59 lab=VSS}
+T {tail 1 mA, 10 units} 340 40 0 0 0.2 0.2 {}
+T {stage 2} 900 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1000 -500 0 0 {name=R2P
+W=3
+L=14.65
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -530 0 0 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 1000 -470 0 0 {name=l61 lab=S2P}
+T {0.6 V at 2.5 mA, full steer of stage 3} 1020 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1200 -500 0 0 {name=R2N
+W=3
+L=14.65
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -530 0 0 {name=l62 lab=VDD}
+C {devices/lab_pin.sym} 1200 -470 0 0 {name=l63 lab=S2N}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M2P
+W=24
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l64 lab=S2N}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l65 lab=TAPP}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l66 lab=TAIL2}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l67 lab=VSS}
+T {steers 2.5 mA on 0.4 V} 1040 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M2N
+W=24
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l68 lab=S2P}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l69 lab=TAPN}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l70 lab=TAIL2}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l71 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M2T
+W=100
+L=0.5
+nf=25
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -130 0 0 {name=l72 lab=TAIL2}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l73 lab=VBN}
+C {devices/lab_pin.sym} 1120 -70 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 1120 -100 0 0 {name=l75 lab=VSS}
+T {tail 2.5 mA, 25 units} 1140 -160 0 0 0.2 0.2 {}
+T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1900 -700 0 0 {name=R3CM
+W=12
+L=6.2
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1900 -730 0 0 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 1900 -670 0 0 {name=l77 lab=LOAD3}
+T {common-mode drop 0.15 V at 6 mA} 1920 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
+W=6
+L=12.3
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1800 -530 0 0 {name=l78 lab=LOAD3}
+C {devices/lab_pin.sym} 1800 -470 0 0 {name=l79 lab=GP}
+T {0.6 V at 6 mA} 1820 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 2000 -500 0 0 {name=R3N
+W=6
+L=12.3
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 -530 0 0 {name=l80 lab=LOAD3}
+C {devices/lab_pin.sym} 2000 -470 0 0 {name=l81 lab=GN}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M3P
+W=96
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l82 lab=GN}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l83 lab=S2P}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l84 lab=TAIL3}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l85 lab=VSS}
+T {steers 6 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M3N
+W=96
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -330 0 0 {name=l86 lab=GP}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l87 lab=S2N}
+C {devices/lab_pin.sym} 2020 -270 0 0 {name=l88 lab=TAIL3}
+C {devices/lab_pin.sym} 2020 -300 0 0 {name=l89 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M3T
+W=240
+L=0.5
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -130 0 0 {name=l90 lab=TAIL3}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l91 lab=VBN}
+C {devices/lab_pin.sym} 1920 -70 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1920 -100 0 0 {name=l93 lab=VSS}
+T {tail 6 mA, 60 units} 1940 -160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 -400 0 0 {name=CWGP
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 -430 0 0 {name=l94 lab=GP}
+C {devices/lab_pin.sym} 2300 -370 0 0 {name=l95 lab=VSS}
+T {wire estimate} 2320 -460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 -400 0 0 {name=CWGN
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 -430 0 0 {name=l96 lab=GN}
+C {devices/lab_pin.sym} 2500 -370 0 0 {name=l97 lab=VSS}
+T {wire estimate} 2520 -460 0 0 0.2 0.2 {}
