@@ -32,8 +32,13 @@ if {[catch {
 }
 
 puts "prbs7 at $env(SIGNOFF_CORNER) took $cpu s of cpu"
-foreach name {dj_ps rise_ps fall_ps bit_errors} {
-    puts [format "%s = %.4g" $name [dict get $figures $name]]
+foreach name {dj_ps bit_errors rise_ps fall_ps} {
+    if {[dict get $figures $name] ne ""} {
+        puts [format "%s = %.4g" $name [dict get $figures $name]]
+    }
+}
+if {[dict get $figures edge_fault] ne ""} {
+    puts "no edge times: [dict get $figures edge_fault]"
 }
 puts "dly_code = $dly"
 puts "pea_code = $pea"

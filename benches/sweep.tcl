@@ -155,8 +155,8 @@ file mkdir [file dirname $record]
 set handle [open $record w]
 puts $handle "# sweep at $corner by benches/sweep.tcl: short pattern (12 + 40 bits) for every pair, prbs7 for the best $confirmed; pea 8 is the pulse turned off"
 puts $handle "run,dly,pea,dj_ps,bit_errors,rise_ps,fall_ps"
-foreach row $scores {puts $handle "short,[join [lmap value $row {format %.4g $value}] ,]"}
-foreach row $confirmations {puts $handle "prbs7,[join [lmap value $row {format %.4g $value}] ,]"}
+foreach row $scores {puts $handle "short,[join [lmap value $row {expr {$value eq "" ? "" : [format %.4g $value]}}] ,]"}
+foreach row $confirmations {puts $handle "prbs7,[join [lmap value $row {expr {$value eq "" ? "" : [format %.4g $value]}}] ,]"}
 close $handle
 
 # the corner's row in the code table

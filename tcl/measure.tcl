@@ -192,12 +192,19 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
     # edges after the longest runs
     set rise_start [expr {$start + ($measured_from + $run0_start + $run0_length + $shift) * $ui + $phase}]
     set fall_start [expr {$start + ($measured_from + $run1_start + $run1_length + $shift) * $ui + $phase}]
-    set rise [edge_time $wave $low $high $rise_start 1 $ui]
-    set fall [edge_time $wave $low $high $fall_start -1 $ui]
-
-    return [dict create dj_ps [expr {$jitter * 1e12}] rise_ps [expr {$rise * 1e12}] \
-        fall_ps [expr {$fall * 1e12}] bit_errors $errors high $high low $low \
-        latency_ps [expr {(($shift * $ui) + $phase) * 1e12}] crossings [llength $residuals]]
+    # a waveform too broken for edges still gives its errors and jitter;
+    # the edges then stay empty and edge_fault says why
+    set figures [dict create dj_ps [expr {$jitter * 1e12}] bit_errors $errors high $high low $low \
+        latency_ps [expr {(($shift * $ui) + $phase) * 1e12}] crossings [llength $residuals] \
+        rise_ps "" fall_ps "" edge_fault ""]
+    if {[catch {
+        dict set figures rise_ps [expr {[edge_time $wave $low $high $rise_start 1 $ui] * 1e12}]
+        dict set figures fall_ps [expr {[edge_time $wave $low $high $fall_start -1 $ui] * 1e12}]
+    } message]} {
+        dict set figures rise_ps ""
+        dict set figures edge_fault $message
+    }
+    return $figures
 }
 
 # eye-centre samples of every bit after from: zeros against the low level of

@@ -149,4 +149,13 @@ test settling-short {a modulation that stays 10% short never settles} -body {
     expr {$settle > 35e-9}
 } -result 1
 
+
+test inverted-output {an inverted die current is all errors and has no edges} -body {
+    set path [file join $work inverted.txt]
+    synthetic_wave $path $pattern $ui 150e-12 60e-12 60e-12 51.0 20.0
+    set figures [ldd::measure::pattern [ldd::measure::read_wave $path] $pattern 0.0 $ui 20 127]
+    list [expr {[dict get $figures bit_errors] > 40}] [dict get $figures rise_ps] [dict get $figures fall_ps] \
+        [expr {[dict get $figures edge_fault] ne ""}]
+} -result {1 {} {} 1}
+
 cleanupTests

@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix. Block failures were found in the block testbenches under
+``benches/blocks``, the others in the benches of the sign-off configuration.
+
+Output switch and predriver
+---------------------------
+
+Asymmetric switch edge (39 and 67 ps)
+   The edge was read from the switch pair's drain current, which includes the
+   charging of the 1.45 pF drain node. It is now read from the cascode's
+   channel current.
+
+Stage 3 only partly switched
+   A 64 um stage-3 pair on a 0.46 V stage-2 swing left the switch gates at
+   0.59 V of swing with a slow edge. Stage 2 was raised to 240 ohm (0.6 V) and
+   the stage-3 pair to 96 um. A 48 um pair gave only 0.51 V.
+
+Tail mirrors 3% high
+   Tail fingers 10 um wide against the 4 um reference finger ran 3% high.
+   Fingers of 4 um leave about 2%.
+
+Tail under the bits' 0.3 V at ss_cold
+   A 300 um switch pair left the tail at 0.27 V. The pair is 400 um wide,
+   which gives 0.34 to 0.35 V.
+
+Off-side drain floating above VDD
+   With VCAS referred to VDD, the off cascode carries almost no current and
+   its source floats up towards VCAS less a subthreshold drop. A 10.9 kohm
+   bleed on each switch drain keeps the off cascode at about ten times the
+   current density of the VCAS diode, so the off drain stays under VDD.
+
+Benchmark windows on the wrong bits
+   The switch testbench first read its levels during other bits and gave
+   0.25 mA of modulation. The windows were moved onto the settled bits.
+
+Modulation DAC
+--------------
+
+16 mA bit has no model bin
+   One 3360 um device found no valid model, because the kit's bins stop at
+   1010 um without the hsa behaviour. The 8 and 16 mA bits are separate
+   960 um instances, each with its own mismatch draw.
+
+Reference mismatch too large
+   The 21 by 0.8 um reference gave a sigma of 0.9 to 0.95% (gm/Id of 10.9 at
+   100 uA). A 24 by 1.2 um reference gives 0.69%.
+
+Diode reference against the bits' drain voltage
+   A plain diode reference at 0.765 V against bits at 0.49 V left the 4 mA
+   bit 3.3% low. The reference is diode-connected through a replica of the
+   switch device, so its drain sits at the tail voltage.
+
+Reference replica at exactly 1/310
+   At 1.03 um the replica switch held the reference drain 90 mV under the
+   tail and full scale read 1% high. It is 1.5 um wide.
+
+Code step starved the tail
+   A 5 kohm link between the reference and VBD let the tail fall to 0.2 mA on
+   a code step and stay 30% low after 2 us. The link is 200 ohm, and the VBN
+   copy has its own 200 kohm and 20 pF low pass.
+
+Mismatch runs all alike
+   ``mc_source`` re-applies ``.option seed``, so every sample was the same.
+   Each sample is seeded by ``setseed`` before ``mc_source``.
+
+Delay line and pulse stage
+--------------------------
+
+Pulse pairs steered only 71/29
+   With the cascode gates at VDD the pulse pairs' drains sit near 0.5 V. With
+   D and DD high at VDD their common source sat above those drains. Every
+   delay cell hangs its loads from a 400 ohm common-mode resistor, so D and
+   DD sit 0.3 V under VDD and the tails steer 95 to 99%.
+
+ngspice stopped at ff and 105 C
+   nfet_01v8 at L=0.15 with W of 6 or 7 um and nf=2 selects a model bin whose
+   mobility goes negative there. Every size was checked by an operating point
+   at tt, ss and ff and at -40, 27 and 105 C, and those sizes are avoided.
+
+Load resistors far too large
+   res_high_po at 1.41 um width has about 280 ohm of end resistance, so a
+   short resistor gave about 700 ohm instead of 400. The loads use the 2.85 um
+   width, whose resistance was fitted as 143 + 113.9 L ohm.
+
+Convex delay curve
+   One latch split shared by the four tuned cells gave steps of 12 to 41 ps.
+   Each DLY bit now drives its own cells, so the steps add.
+
+Last cell's weight not binary
+   The cell that drives the pulse pairs is about three times as slow as an
+   inner cell. It first gave a 1.8 ps step at code 3 to 4, then a 38 ps step.
+   A second segment, trimmed to 3.15 um, sets its weight at tt. The weight
+   still moves with temperature, so the window is not monotonic at ff_hot and
+   steps over 30 ps at ss_cold (open).
+
+Benches and measurement
+-----------------------
+
+Waveform cut short
+   ``option interp`` with a 0.5 ps step gave a die-current file that stopped
+   at 16 ns of a 65 ns run. The benches write ngspice's own time points.
+
+Device parameters lost on reset
+   A ``save`` of a device parameter (the off switch threshold) does not
+   survive ``reset``, so the second run of a loop measured nothing. The bias
+   bench saves again after each reset.
