@@ -102,24 +102,6 @@ C {devices/lab_pin.sym} 280 -560 0 0 {name=p32 lab=VBD}
 C {devices/lab_pin.sym} 320 -560 0 0 {name=p33 lab=VSS}
 T {290 pF, ten times the 16 mA gates (27 pF)} 360 -580 0 0 0.2 0.2 {}
 T {VBN branch} 700 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MCOPYSW
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 -630 0 0 {name=p34 lab=PDIODE}
-C {devices/lab_pin.sym} 720 -570 0 0 {name=p35 lab=XCOPY}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=p36 lab=VSW}
-C {devices/lab_pin.sym} 720 -600 0 0 {name=p37 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MCOPY
 W=24
 L=1.2
@@ -134,11 +116,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -530 0 0 {name=p38 lab=XCOPY}
+C {devices/lab_pin.sym} 720 -530 0 0 {name=p38 lab=PDIODE}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=p39 lab=VSS}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=p40 lab=VBNREF}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=p41 lab=VSS}
-T {100 uA copy of the reference} 760 -520 0 0 0.2 0.2 {}
+T {100 uA copy, no drain replica: a series replica at 1.62 V left it 14% low} 760 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -380 0 0 {name=RFILT
 L=200
 model=res_high_po_0p35

@@ -313,32 +313,32 @@ T {tail 2.5 mA, 25 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1900 -700 0 0 {name=R3CM
 W=12
-L=6.2
+L=4.92
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1900 -730 0 0 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1900 -670 0 0 {name=l77 lab=LOAD3}
-T {common-mode drop 0.15 V at 6 mA} 1920 -760 0 0 0.2 0.2 {}
+T {common-mode drop 0.16 V at 8 mA} 1920 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
-L=12.3
+L=10.76
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -530 0 0 {name=l78 lab=LOAD3}
 C {devices/lab_pin.sym} 1800 -470 0 0 {name=l79 lab=GP}
-T {0.6 V at 6 mA} 1820 -560 0 0 0.2 0.2 {}
+T {0.7 V at 8 mA, 87.5 ohm} 1820 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2000 -500 0 0 {name=R3N
 W=6
-L=12.3
+L=10.76
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2000 -530 0 0 {name=l80 lab=LOAD3}
 C {devices/lab_pin.sym} 2000 -470 0 0 {name=l81 lab=GN}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=M3P
-W=96
+W=128
 L=0.15
 nf=8
 mult=1
@@ -355,9 +355,9 @@ C {devices/lab_pin.sym} 1820 -330 0 0 {name=l82 lab=GN}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l83 lab=S2P}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l84 lab=TAIL3}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l85 lab=VSS}
-T {steers 6 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
+T {steers 8 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M3N
-W=96
+W=128
 L=0.15
 nf=8
 mult=1
@@ -375,9 +375,9 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=l87 lab=S2N}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l88 lab=TAIL3}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M3T
-W=240
+W=320
 L=0.5
-nf=60
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -392,7 +392,7 @@ C {devices/lab_pin.sym} 1920 -130 0 0 {name=l90 lab=TAIL3}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l91 lab=VBN}
 C {devices/lab_pin.sym} 1920 -70 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l93 lab=VSS}
-T {tail 6 mA, 60 units} 1940 -160 0 0 0.2 0.2 {}
+T {tail 8 mA, 80 units} 1940 -160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2300 -400 0 0 {name=CWGP
 m=1
 value=20f
@@ -409,3 +409,23 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2500 -430 0 0 {name=l96 lab=GN}
 C {devices/lab_pin.sym} 2500 -370 0 0 {name=l97 lab=VSS}
 T {wire estimate} 2520 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MOFF
+W=22
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -130 0 0 {name=l98 lab=S2N}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l99 lab=VBN}
+C {devices/lab_pin.sym} 1420 -70 0 0 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l101 lab=VSS}
+T {duty-cycle offset, 0.55 mA from S2N} 1440 -160 0 0 0.2 0.2 {}
+T {The switch pair starves its tail at crossover, so ones come out 30 to 50 ps short at the laser. This offset lengthens them again.} 1440 -60 0 0 0.2 0.2 {}
