@@ -31,7 +31,7 @@ if {[catch {
     exit 1
 }
 
-puts "prbs7 at $env(SIGNOFF_CORNER) took $cpu s of cpu"
+puts "prbs7 at $env(SIGNOFF_CORNER) took [format %.0f $cpu] s of cpu"
 foreach name {dj_ps bit_errors rise_ps fall_ps} {
     if {[dict get $figures $name] ne ""} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]

@@ -121,3 +121,17 @@ a circuit existed.
      - The swing bench sets FORCE_EN with FORCE_VAL 0 and 1 while the data
        toggle.
      - swing bench (forced levels and ripple at every corner)
+
+Status after the first cut
+--------------------------
+
+The first-cut circuit was run through every covering bench at the five
+corners. R3, R4, R5, R8, S2 and S5 hold there. R6 holds for the other tails
+(VBN moves by 0.13% at most), but the modulation itself needs microseconds to
+settle after a code step, because the 16 mA bit's gate shares charge with the
+VBD decoupling. R1 is only partly met. The snubber sets the overshoot at 30 to
+37% of the modulation and the pulse changes it by under 1%, while the jitter
+limit is met through a duty-cycle offset in the predriver. R7 holds at tt and
+ss_hot only. S3 keeps the thin-oxide limit everywhere, but VCAS leaves the
+2.6 to 2.8 V window at ss_hot and ff_cold. The open rows are listed in
+``signoff/pending`` with their figures.

@@ -96,6 +96,42 @@ Last cell's weight not binary
    still moves with temperature, so the window is not monotonic at ff_hot and
    steps over 30 ps at ss_cold (open).
 
+Whole circuit
+-------------
+
+Tails 14% low in the whole circuit
+   The VBN copy of the reference sat under a series replica of the switch
+   device, which went into triode and passed 86 uA instead of 100 uA. Every
+   tail of the predriver, delay line and pulse stage ran 14% low, the
+   stage-3 swing fell to 0.52 V, and at 1.62 V the off switch device leaked
+   1.3 mA, so full scale read 8.5% low at tt. The copy now has no series
+   replica and gives 100 uA.
+
+Full scale short at 1.62 V
+   With the tails restored, a 0.6 V stage-3 swing still left the off switch
+   device 0.11 V under threshold at 1.62 V and full scale 2.6% low. Stage 3
+   now runs 8 mA into 87.5 ohm (0.7 V) with a 128 um pair, which brings full
+   scale to 0.04% under nominal and shortens the switch edge.
+
+Jitter made of duty-cycle distortion
+   Once the stronger stage 3 was in, PRBS7 jitter at ss_hot rose to 55 ps.
+   Split by edge, the rising crossings clustered within 4 ps and the falling
+   ones within 10 ps, 50 ps apart, so every one came out short. On single
+   edges a one was 30 to 52 ps short at the laser over the corners, and 20 to
+   41 ps of that was already in the switch device's own current, measured
+   against the crossing of its gates. A 0.55 mA offset current on the
+   negative output of stage 2 lengthens the ones again and brings the jitter
+   to 13 to 19 ps at every corner.
+
+Pulse too weak to move the ring
+   At the tt codes the pulse stage changes the overshoot by under 1% of the
+   modulation and the jitter by under 1 ps, with either coupler polarity and
+   even with three times the pulse current. About half of the pulse current
+   goes into the load resistor, so the couplers inject a few mA against a
+   31 mA step. The overshoot (30 to 37%) is set by the snubber, and only a
+   larger coupler moved it (2 pF gave 32%, 2.6 pF gave 28% at tt). The
+   overshoot row stays open.
+
 Benches and measurement
 -----------------------
 

@@ -428,4 +428,4 @@ C {devices/lab_pin.sym} 1380 -100 0 0 {name=l99 lab=VBN}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l101 lab=VSS}
 T {duty-cycle offset, 0.55 mA from S2N} 1440 -160 0 0 0.2 0.2 {}
-T {The switch pair starves its tail at crossover, so ones come out 30 to 50 ps short at the laser. This offset lengthens them again.} 1440 -60 0 0 0.2 0.2 {}
+T {Without it ones come out 30 to 50 ps short at the laser, most of that from the switch pair itself. The offset lengthens them again.} 1440 -60 0 0 0.2 0.2 {}
