@@ -1,6 +1,6 @@
 ldd ring after one edge each way, with the pulse and without it
 .include harness.sp
-.param modcode=31 dlycode=1 peacode=3 pe_off=0 force_en=0 force_val=0 rep_en=0
+.param modcode=31 dlycode=4 peacode=7 pe_off=0 force_en=0 force_val=0 rep_en=0
 .param vdd=1.8 vld=3.3
 
 * low to 3 ns, high to 6 ns, then low
@@ -12,9 +12,9 @@ set num_threads=1
 save IMONP OUTP xdut.xcore.xpulse.xp xdut.xcore.xpulse.xn xdut.dp xdut.dn xdut.ddp xdut.ddn
 set stress_worst = 0
 
-* 8 stands for the pulse turned off, 3 is the code of the tt sweep, 0 and 7
-* are run for the pulse stage's stress alone
-foreach code 8 3 0 7
+* 8 stands for the pulse turned off, 7 is full amplitude at the delay code
+* of the tt sweep, and 0 is run for the pulse stage's stress alone
+foreach code 8 7 0
   if $code = 8
     alterparam pe_off=1
   else
@@ -57,7 +57,7 @@ foreach code 8 3 0 7
     let overshoot_off_pct = overshoot
     print overshoot_off_pct
   end
-  if $code = 3
+  if $code = 7
     let overshoot_pct = overshoot
     let pulse_gain_pct = $off_value - overshoot
     let pad_min_v = pad_min
