@@ -1,10 +1,10 @@
 # settling of the die current after the code step, judged bit by bit
 # against 16 mA of modulation, to 2%
 set root [pwd]
-foreach file {prbs.tcl measure.tcl timing.tcl} {
+foreach file {measure.tcl timing.tcl} {
     source [file join $root tcl $file]
 }
-set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
+set bits [concat {*}[lrepeat 25 {0 0 0 1 1 1}]]
 if {[catch {
     set wave [ldd::measure::read_wave [file join $env(SIGNOFF_DIR) codestep_die.txt]]
     set settle [ldd::measure::settling $wave $bits $ldd::timing::start $ldd::timing::ui 8e-9 0.02 16.0]

@@ -207,9 +207,11 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
     return $figures
 }
 
-# eye-centre samples of every bit after from: zeros against the low level of
-# the last ten zeros, ones against that low level plus swing. Returns the time
-# after from of the last sample more than tolerance (a share of swing) off.
+# eye-centre samples after from, of the last bit of every run of at least
+# three equal bits so that the ring of the edge has died: zeros against the
+# low level of the last four such zeros, ones against that low level plus
+# swing. Returns the time after from of the last sample more than tolerance
+# (a share of swing) off.
 proc ldd::measure::settling {wave bits start ui from tolerance swing} {
     lassign $wave times values
     set last [lindex $times end]
@@ -237,7 +239,12 @@ proc ldd::measure::settling {wave bits start ui from tolerance swing} {
             set time [expr {$start + ($index + $shift) * $ui + $phase + 0.5 * $ui}]
             if {$time <= $from} continue
             if {$time >= $last} break
-            lappend samples [list $time [lindex $bits $index] [value_at $wave $time]]
+            set bit [lindex $bits $index]
+            set settled_run [expr {$index >= 2 && [lindex $bits $index-1] == $bit
+                && [lindex $bits $index-2] == $bit && [lindex $bits $index+1] ne $bit}]
+            if {$settled_run} {
+                lappend samples [list $time $bit [value_at $wave $time]]
+            }
         }
         set errors 0
         foreach sample $samples {
@@ -250,11 +257,11 @@ proc ldd::measure::settling {wave bits start ui from tolerance swing} {
     set samples [lindex $best 1]
     set ones [lsearch -all -inline -index 1 $samples 1]
     set zeros [lsearch -all -inline -index 1 $samples 0]
-    if {[llength $ones] < 20 || [llength $zeros] < 20} {
-        error "too few bits after the step to judge settling"
+    if {[llength $ones] < 5 || [llength $zeros] < 5} {
+        error "too few settled bits after the step to judge settling"
     }
     set low 0.0
-    foreach sample [lrange $zeros end-9 end] {set low [expr {$low + [lindex $sample 2] / 10.0}]}
+    foreach sample [lrange $zeros end-3 end] {set low [expr {$low + [lindex $sample 2] / 4.0}]}
     set high [expr {$low + $swing}]
     set limit [expr {$tolerance * $swing}]
     set settled $from

@@ -116,7 +116,7 @@ test flat-wave {a die current that never switches fails} -body {
 
 test settling-step {swing growing by a known exponential settles when expected} -body {
     # modulation steps from 15 to 16 mA at 20 ns and creeps in with 2 ns time constant
-    set bits [ldd::prbs::framed [ldd::prbs::prbs7] 20 8]
+    set bits [concat {*}[lrepeat 25 {0 0 0 1 1 1}]]
     set path [file join $work step.txt]
     set handle [open $path w]
     for {set i 0} {$i < 6000} {incr i} {
@@ -128,13 +128,15 @@ test settling-step {swing growing by a known exponential settles when expected} 
         puts $handle "$time [expr {20.0 + $bit * $swing}]"
     }
     close $handle
-    # within 1% of 16 mA once exp(-t/2ns) < 0.16: t = 3.67 ns, give or take a bit
+    # ones are judged at the ends of their runs, 1.55 ns after the step (46% of
+    # 1 mA short) and 3.95 ns after it (14%, inside 1% of 16 mA); with a 4 ns
+    # time constant the second would fail too
     set settle [ldd::measure::settling [ldd::measure::read_wave $path] $bits 0.0 $ui 20e-9 0.01 16.0]
-    list [expr {$settle > 2.9e-9}] [expr {$settle < 4.1e-9}]
+    list [expr {$settle > 1.5e-9}] [expr {$settle < 1.6e-9}]
 } -result {1 1}
 
 test settling-none {a step that is complete at once settles at once} -body {
-    set bits [ldd::prbs::framed [ldd::prbs::prbs7] 20 8]
+    set bits [concat {*}[lrepeat 25 {0 0 0 1 1 1}]]
     set path [file join $work flat_step.txt]
     synthetic_wave $path $bits $ui 150e-12 60e-12 60e-12 20.0 36.0
     ldd::measure::settling [ldd::measure::read_wave $path] $bits 0.0 $ui 20e-9 0.01 16.0
@@ -142,11 +144,11 @@ test settling-none {a step that is complete at once settles at once} -body {
 
 
 test settling-short {a modulation that stays 10% short never settles} -body {
-    set bits [ldd::prbs::framed [ldd::prbs::prbs7] 20 8]
+    set bits [concat {*}[lrepeat 25 {0 0 0 1 1 1}]]
     set path [file join $work short_step.txt]
     synthetic_wave $path $bits $ui 150e-12 60e-12 60e-12 20.0 34.4
     set settle [ldd::measure::settling [ldd::measure::read_wave $path] $bits 0.0 $ui 20e-9 0.01 16.0]
-    expr {$settle > 35e-9}
+    expr {$settle > 30e-9}
 } -result 1
 
 

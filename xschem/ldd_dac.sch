@@ -52,21 +52,21 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -730 0 0 {name=p18 lab=IREF}
-C {devices/lab_pin.sym} 20 -670 0 0 {name=p19 lab=XREF}
+C {devices/lab_pin.sym} 20 -670 0 0 {name=p19 lab=XSW}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=p20 lab=VSW}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=p21 lab=VSS}
-T {switch replica holds the drain at the tail voltage, 1.5 um matches it at tt} 60 -720 0 0 0.2 0.2 {}
+T {main switch replica, 1.5 um matches it at tt} 60 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -460 0 0 {name=RSWTOP
-L=20
+L=16
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -490 0 0 {name=p22 lab=VDD}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=p23 lab=VSW}
 C {devices/lab_pin.sym} -20 -460 0 0 {name=p24 lab=VSS}
-T {switch gate level, VDD less 11%} 40 -480 0 0 0.2 0.2 {}
+T {switch gate level, VDD less 9%} 40 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -360 0 0 {name=RSWBOT
-L=160
+L=164
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 320 -590 0 0 {name=p30 lab=VSS}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=p31 lab=VSS}
 C {devices/lab_pin.sym} 280 -560 0 0 {name=p32 lab=VBD}
 C {devices/lab_pin.sym} 320 -560 0 0 {name=p33 lab=VSS}
-T {290 pF, ten times the 16 mA gates (27 pF)} 360 -580 0 0 0.2 0.2 {}
+T {290 pF against drain steps through the bits' Cgd} 360 -580 0 0 0.2 0.2 {}
 T {VBN branch} 700 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MCOPY
 W=24
@@ -404,7 +404,7 @@ C {devices/lab_pin.sym} 620 70 0 0 {name=p102 lab=VSS}
 C {devices/lab_pin.sym} 580 40 0 0 {name=p103 lab=MOD2}
 C {devices/lab_pin.sym} 620 40 0 0 {name=p104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MINVB2P
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 620 190 0 0 {name=p106 lab=MODE2}
 C {devices/lab_pin.sym} 580 160 0 0 {name=p107 lab=MODB2}
 C {devices/lab_pin.sym} 620 160 0 0 {name=p108 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MINVB2N
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -440,7 +440,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=p110 lab=VSS}
 C {devices/lab_pin.sym} 580 240 0 0 {name=p111 lab=MODB2}
 C {devices/lab_pin.sym} 620 240 0 0 {name=p112 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -40 0 0 {name=MINVA3P
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 920 -10 0 0 {name=p114 lab=MODB3}
 C {devices/lab_pin.sym} 880 -40 0 0 {name=p115 lab=MOD3}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=p116 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=MINVA3N
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=p118 lab=VSS}
 C {devices/lab_pin.sym} 880 40 0 0 {name=p119 lab=MOD3}
 C {devices/lab_pin.sym} 920 40 0 0 {name=p120 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MINVB3P
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -494,7 +494,7 @@ C {devices/lab_pin.sym} 920 190 0 0 {name=p122 lab=MODE3}
 C {devices/lab_pin.sym} 880 160 0 0 {name=p123 lab=MODB3}
 C {devices/lab_pin.sym} 920 160 0 0 {name=p124 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MINVB3N
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -512,7 +512,7 @@ C {devices/lab_pin.sym} 920 270 0 0 {name=p126 lab=VSS}
 C {devices/lab_pin.sym} 880 240 0 0 {name=p127 lab=MODB3}
 C {devices/lab_pin.sym} 920 240 0 0 {name=p128 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -40 0 0 {name=MINVA4P
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -530,7 +530,7 @@ C {devices/lab_pin.sym} 1220 -10 0 0 {name=p130 lab=MODB4}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=p131 lab=MOD4}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=p132 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 40 0 0 {name=MINVA4N
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=p134 lab=VSS}
 C {devices/lab_pin.sym} 1180 40 0 0 {name=p135 lab=MOD4}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=p136 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MINVB4P
-W=2
+W=16
 L=0.15
 nf=1
 mult=1
@@ -566,7 +566,7 @@ C {devices/lab_pin.sym} 1220 190 0 0 {name=p138 lab=MODE4}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=p139 lab=MODB4}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=p140 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MINVB4N
-W=1
+W=8
 L=0.15
 nf=1
 mult=1
@@ -655,9 +655,9 @@ C {devices/lab_pin.sym} 1520 210 0 0 {name=p157 lab=REPE}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=p158 lab=VSS}
 C {devices/lab_pin.sym} 1480 240 0 0 {name=p159 lab=REPB}
 C {devices/lab_pin.sym} 1520 240 0 0 {name=p160 lab=VSS}
-T {bits, gate switched onto VBD} 0 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MGN0
-W=1
+T {drivers scaled to the steering switch gates} 0 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -650 0 0 {name=MREFST
+W=4
 L=0.15
 nf=1
 mult=1
@@ -670,32 +670,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=p161 lab=BG0}
-C {devices/lab_pin.sym} 20 630 0 0 {name=p162 lab=VBD}
-C {devices/lab_pin.sym} -20 600 0 0 {name=p163 lab=MODE0}
-C {devices/lab_pin.sym} 20 600 0 0 {name=p164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MGP0
-W=2
+C {devices/lab_pin.sym} -280 -680 0 0 {name=p401 lab=XSW}
+C {devices/lab_pin.sym} -280 -620 0 0 {name=p402 lab=XREF}
+C {devices/lab_pin.sym} -320 -650 0 0 {name=p403 lab=VDD}
+C {devices/lab_pin.sym} -280 -650 0 0 {name=p404 lab=VSS}
+T {steering switch replica} -560 -700 0 0 0.2 0.2 {}
+T {bits, gates held on VBD, drains steered to TAIL or VDD} 0 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MST0
+W=25
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 690 0 0 {name=p165 lab=VBD}
-C {devices/lab_pin.sym} 20 750 0 0 {name=p166 lab=BG0}
-C {devices/lab_pin.sym} -20 720 0 0 {name=p167 lab=MODB0}
-C {devices/lab_pin.sym} 20 720 0 0 {name=p168 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MGOFF0
-W=1
-L=0.15
-nf=1
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -706,10 +690,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 810 0 0 {name=p169 lab=BG0}
-C {devices/lab_pin.sym} 20 870 0 0 {name=p170 lab=VSS}
-C {devices/lab_pin.sym} -20 840 0 0 {name=p171 lab=MODB0}
-C {devices/lab_pin.sym} 20 840 0 0 {name=p172 lab=VSS}
+C {devices/lab_pin.sym} 20 570 0 0 {name=p405 lab=TAIL}
+C {devices/lab_pin.sym} 20 630 0 0 {name=p406 lab=BD0}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p407 lab=MODE0}
+C {devices/lab_pin.sym} 20 600 0 0 {name=p408 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MDUMP0
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 0 {name=p409 lab=VDD}
+C {devices/lab_pin.sym} 20 750 0 0 {name=p410 lab=BD0}
+C {devices/lab_pin.sym} -20 720 0 0 {name=p411 lab=MODB0}
+C {devices/lab_pin.sym} 20 720 0 0 {name=p412 lab=VSS}
+T {to tail, 25 um per mA, 60 mV at 16 mA} 60 580 0 0 0.2 0.2 {}
+T {dump into VDD, 8 um per mA holds BD within 0.2 V of its on level} 60 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MBIT0
 W=240
 L=1.2
@@ -724,15 +728,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 950 0 0 {name=p173 lab=TAIL}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=p174 lab=VSS}
-C {devices/lab_pin.sym} -20 980 0 0 {name=p175 lab=BG0}
-C {devices/lab_pin.sym} 20 980 0 0 {name=p176 lab=VSS}
+C {devices/lab_pin.sym} 20 950 0 0 {name=p413 lab=BD0}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=p414 lab=VSS}
+C {devices/lab_pin.sym} -20 980 0 0 {name=p415 lab=VBD}
+C {devices/lab_pin.sym} 20 980 0 0 {name=p416 lab=VSS}
 T {1 mA} 60 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MGN1
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MST1
+W=50
 L=0.15
-nf=1
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -743,32 +747,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 570 0 0 {name=p177 lab=BG1}
-C {devices/lab_pin.sym} 420 630 0 0 {name=p178 lab=VBD}
-C {devices/lab_pin.sym} 380 600 0 0 {name=p179 lab=MODE1}
-C {devices/lab_pin.sym} 420 600 0 0 {name=p180 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 720 0 0 {name=MGP1
-W=2
+C {devices/lab_pin.sym} 420 570 0 0 {name=p417 lab=TAIL}
+C {devices/lab_pin.sym} 420 630 0 0 {name=p418 lab=BD1}
+C {devices/lab_pin.sym} 380 600 0 0 {name=p419 lab=MODE1}
+C {devices/lab_pin.sym} 420 600 0 0 {name=p420 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MDUMP1
+W=16
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 690 0 0 {name=p181 lab=VBD}
-C {devices/lab_pin.sym} 420 750 0 0 {name=p182 lab=BG1}
-C {devices/lab_pin.sym} 380 720 0 0 {name=p183 lab=MODB1}
-C {devices/lab_pin.sym} 420 720 0 0 {name=p184 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=MGOFF1
-W=1
-L=0.15
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -779,10 +765,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 810 0 0 {name=p185 lab=BG1}
-C {devices/lab_pin.sym} 420 870 0 0 {name=p186 lab=VSS}
-C {devices/lab_pin.sym} 380 840 0 0 {name=p187 lab=MODB1}
-C {devices/lab_pin.sym} 420 840 0 0 {name=p188 lab=VSS}
+C {devices/lab_pin.sym} 420 690 0 0 {name=p421 lab=VDD}
+C {devices/lab_pin.sym} 420 750 0 0 {name=p422 lab=BD1}
+C {devices/lab_pin.sym} 380 720 0 0 {name=p423 lab=MODB1}
+C {devices/lab_pin.sym} 420 720 0 0 {name=p424 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=MBIT1
 W=480
 L=1.2
@@ -797,15 +783,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 950 0 0 {name=p189 lab=TAIL}
-C {devices/lab_pin.sym} 420 1010 0 0 {name=p190 lab=VSS}
-C {devices/lab_pin.sym} 380 980 0 0 {name=p191 lab=BG1}
-C {devices/lab_pin.sym} 420 980 0 0 {name=p192 lab=VSS}
+C {devices/lab_pin.sym} 420 950 0 0 {name=p425 lab=BD1}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=p426 lab=VSS}
+C {devices/lab_pin.sym} 380 980 0 0 {name=p427 lab=VBD}
+C {devices/lab_pin.sym} 420 980 0 0 {name=p428 lab=VSS}
 T {2 mA} 460 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MGN2
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MST2
+W=100
 L=0.15
-nf=1
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -816,32 +802,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 570 0 0 {name=p193 lab=BG2}
-C {devices/lab_pin.sym} 820 630 0 0 {name=p194 lab=VBD}
-C {devices/lab_pin.sym} 780 600 0 0 {name=p195 lab=MODE2}
-C {devices/lab_pin.sym} 820 600 0 0 {name=p196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 720 0 0 {name=MGP2
-W=2
+C {devices/lab_pin.sym} 820 570 0 0 {name=p429 lab=TAIL}
+C {devices/lab_pin.sym} 820 630 0 0 {name=p430 lab=BD2}
+C {devices/lab_pin.sym} 780 600 0 0 {name=p431 lab=MODE2}
+C {devices/lab_pin.sym} 820 600 0 0 {name=p432 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=MDUMP2
+W=32
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 690 0 0 {name=p197 lab=VBD}
-C {devices/lab_pin.sym} 820 750 0 0 {name=p198 lab=BG2}
-C {devices/lab_pin.sym} 780 720 0 0 {name=p199 lab=MODB2}
-C {devices/lab_pin.sym} 820 720 0 0 {name=p200 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 840 0 0 {name=MGOFF2
-W=1
-L=0.15
-nf=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -852,10 +820,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 810 0 0 {name=p201 lab=BG2}
-C {devices/lab_pin.sym} 820 870 0 0 {name=p202 lab=VSS}
-C {devices/lab_pin.sym} 780 840 0 0 {name=p203 lab=MODB2}
-C {devices/lab_pin.sym} 820 840 0 0 {name=p204 lab=VSS}
+C {devices/lab_pin.sym} 820 690 0 0 {name=p433 lab=VDD}
+C {devices/lab_pin.sym} 820 750 0 0 {name=p434 lab=BD2}
+C {devices/lab_pin.sym} 780 720 0 0 {name=p435 lab=MODB2}
+C {devices/lab_pin.sym} 820 720 0 0 {name=p436 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 980 0 0 {name=MBIT2
 W=960
 L=1.2
@@ -870,15 +838,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 950 0 0 {name=p205 lab=TAIL}
-C {devices/lab_pin.sym} 820 1010 0 0 {name=p206 lab=VSS}
-C {devices/lab_pin.sym} 780 980 0 0 {name=p207 lab=BG2}
-C {devices/lab_pin.sym} 820 980 0 0 {name=p208 lab=VSS}
+C {devices/lab_pin.sym} 820 950 0 0 {name=p437 lab=BD2}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=p438 lab=VSS}
+C {devices/lab_pin.sym} 780 980 0 0 {name=p439 lab=VBD}
+C {devices/lab_pin.sym} 820 980 0 0 {name=p440 lab=VSS}
 T {4 mA} 860 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MGN3
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MST3
+W=200
 L=0.15
-nf=1
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -889,32 +857,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 570 0 0 {name=p209 lab=BG3}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=p210 lab=VBD}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=p211 lab=MODE3}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=p212 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=MGP3
-W=8
+C {devices/lab_pin.sym} 1220 570 0 0 {name=p441 lab=TAIL}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=p442 lab=BD3}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=p443 lab=MODE3}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=p444 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MDUMP3
+W=64
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 690 0 0 {name=p213 lab=VBD}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=p214 lab=BG3}
-C {devices/lab_pin.sym} 1180 720 0 0 {name=p215 lab=MODB3}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=p216 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 840 0 0 {name=MGOFF3
-W=2
-L=0.15
-nf=1
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -925,10 +875,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 810 0 0 {name=p217 lab=BG3}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=p218 lab=VSS}
-C {devices/lab_pin.sym} 1180 840 0 0 {name=p219 lab=MODB3}
-C {devices/lab_pin.sym} 1220 840 0 0 {name=p220 lab=VSS}
+C {devices/lab_pin.sym} 1220 690 0 0 {name=p445 lab=VDD}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=p446 lab=BD3}
+C {devices/lab_pin.sym} 1180 720 0 0 {name=p447 lab=MODB3}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=p448 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 980 0 0 {name=MBIT3A
 W=960
 L=1.2
@@ -943,10 +893,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 950 0 0 {name=p221 lab=TAIL}
-C {devices/lab_pin.sym} 1220 1010 0 0 {name=p222 lab=VSS}
-C {devices/lab_pin.sym} 1180 980 0 0 {name=p223 lab=BG3}
-C {devices/lab_pin.sym} 1220 980 0 0 {name=p224 lab=VSS}
+C {devices/lab_pin.sym} 1220 950 0 0 {name=p449 lab=BD3}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=p450 lab=VSS}
+C {devices/lab_pin.sym} 1180 980 0 0 {name=p451 lab=VBD}
+C {devices/lab_pin.sym} 1220 980 0 0 {name=p452 lab=VSS}
 T {8 mA, 2 devices of 4 mA, the kit bins end at 1010 um} 1260 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MBIT3B
 W=960
@@ -962,14 +912,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1070 0 0 {name=p225 lab=TAIL}
-C {devices/lab_pin.sym} 1220 1130 0 0 {name=p226 lab=VSS}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=p227 lab=BG3}
-C {devices/lab_pin.sym} 1220 1100 0 0 {name=p228 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MGN4
-W=4
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=p453 lab=BD3}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=p454 lab=VSS}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=p455 lab=VBD}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=p456 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MST4
+W=400
 L=0.15
-nf=1
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -980,32 +930,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 570 0 0 {name=p229 lab=BG4}
-C {devices/lab_pin.sym} 1620 630 0 0 {name=p230 lab=VBD}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=p231 lab=MODE4}
-C {devices/lab_pin.sym} 1620 600 0 0 {name=p232 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 720 0 0 {name=MGP4
-W=8
+C {devices/lab_pin.sym} 1620 570 0 0 {name=p457 lab=TAIL}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=p458 lab=BD4}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=p459 lab=MODE4}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=p460 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MDUMP4
+W=128
 L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 690 0 0 {name=p233 lab=VBD}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=p234 lab=BG4}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=p235 lab=MODB4}
-C {devices/lab_pin.sym} 1620 720 0 0 {name=p236 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 840 0 0 {name=MGOFF4
-W=2
-L=0.15
-nf=1
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1016,10 +948,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 810 0 0 {name=p237 lab=BG4}
-C {devices/lab_pin.sym} 1620 870 0 0 {name=p238 lab=VSS}
-C {devices/lab_pin.sym} 1580 840 0 0 {name=p239 lab=MODB4}
-C {devices/lab_pin.sym} 1620 840 0 0 {name=p240 lab=VSS}
+C {devices/lab_pin.sym} 1620 690 0 0 {name=p461 lab=VDD}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=p462 lab=BD4}
+C {devices/lab_pin.sym} 1580 720 0 0 {name=p463 lab=MODB4}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=p464 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 980 0 0 {name=MBIT4A
 W=960
 L=1.2
@@ -1034,10 +966,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 950 0 0 {name=p241 lab=TAIL}
-C {devices/lab_pin.sym} 1620 1010 0 0 {name=p242 lab=VSS}
-C {devices/lab_pin.sym} 1580 980 0 0 {name=p243 lab=BG4}
-C {devices/lab_pin.sym} 1620 980 0 0 {name=p244 lab=VSS}
+C {devices/lab_pin.sym} 1620 950 0 0 {name=p465 lab=BD4}
+C {devices/lab_pin.sym} 1620 1010 0 0 {name=p466 lab=VSS}
+C {devices/lab_pin.sym} 1580 980 0 0 {name=p467 lab=VBD}
+C {devices/lab_pin.sym} 1620 980 0 0 {name=p468 lab=VSS}
 T {16 mA, 4 devices of 4 mA, the kit bins end at 1010 um} 1660 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MBIT4B
 W=960
@@ -1053,10 +985,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1070 0 0 {name=p245 lab=TAIL}
-C {devices/lab_pin.sym} 1620 1130 0 0 {name=p246 lab=VSS}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=p247 lab=BG4}
-C {devices/lab_pin.sym} 1620 1100 0 0 {name=p248 lab=VSS}
+C {devices/lab_pin.sym} 1620 1070 0 0 {name=p469 lab=BD4}
+C {devices/lab_pin.sym} 1620 1130 0 0 {name=p470 lab=VSS}
+C {devices/lab_pin.sym} 1580 1100 0 0 {name=p471 lab=VBD}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=p472 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1220 0 0 {name=MBIT4C
 W=960
 L=1.2
@@ -1071,10 +1003,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1190 0 0 {name=p249 lab=TAIL}
-C {devices/lab_pin.sym} 1620 1250 0 0 {name=p250 lab=VSS}
-C {devices/lab_pin.sym} 1580 1220 0 0 {name=p251 lab=BG4}
-C {devices/lab_pin.sym} 1620 1220 0 0 {name=p252 lab=VSS}
+C {devices/lab_pin.sym} 1620 1190 0 0 {name=p473 lab=BD4}
+C {devices/lab_pin.sym} 1620 1250 0 0 {name=p474 lab=VSS}
+C {devices/lab_pin.sym} 1580 1220 0 0 {name=p475 lab=VBD}
+C {devices/lab_pin.sym} 1620 1220 0 0 {name=p476 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1340 0 0 {name=MBIT4D
 W=960
 L=1.2
@@ -1089,12 +1021,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1310 0 0 {name=p253 lab=TAIL}
-C {devices/lab_pin.sym} 1620 1370 0 0 {name=p254 lab=VSS}
-C {devices/lab_pin.sym} 1580 1340 0 0 {name=p255 lab=BG4}
-C {devices/lab_pin.sym} 1620 1340 0 0 {name=p256 lab=VSS}
+C {devices/lab_pin.sym} 1620 1310 0 0 {name=p477 lab=BD4}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=p478 lab=VSS}
+C {devices/lab_pin.sym} 1580 1340 0 0 {name=p479 lab=VBD}
+C {devices/lab_pin.sym} 1620 1340 0 0 {name=p480 lab=VSS}
 T {replica at 1/100, on ATEST while REP_EN is high} 2100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRN0
+T {replica gates on VBD only in test} 2160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MRN
 W=1
 L=0.15
 nf=1
@@ -1108,11 +1041,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 570 0 0 {name=p257 lab=RG0}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=p258 lab=BG0}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=p259 lab=REPE}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=p260 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 720 0 0 {name=MRP0
+C {devices/lab_pin.sym} 2120 90 0 0 {name=p481 lab=RG}
+C {devices/lab_pin.sym} 2120 150 0 0 {name=p482 lab=VBD}
+C {devices/lab_pin.sym} 2080 120 0 0 {name=p483 lab=REPE}
+C {devices/lab_pin.sym} 2120 120 0 0 {name=p484 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 240 0 0 {name=MRP
 W=2
 L=0.15
 nf=1
@@ -1126,11 +1059,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 690 0 0 {name=p261 lab=BG0}
-C {devices/lab_pin.sym} 2120 750 0 0 {name=p262 lab=RG0}
-C {devices/lab_pin.sym} 2080 720 0 0 {name=p263 lab=REPB}
-C {devices/lab_pin.sym} 2120 720 0 0 {name=p264 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 840 0 0 {name=MROFF0
+C {devices/lab_pin.sym} 2120 210 0 0 {name=p485 lab=VBD}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=p486 lab=RG}
+C {devices/lab_pin.sym} 2080 240 0 0 {name=p487 lab=REPB}
+C {devices/lab_pin.sym} 2120 240 0 0 {name=p488 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 360 0 0 {name=MROFF
 W=1
 L=0.15
 nf=1
@@ -1144,10 +1077,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 810 0 0 {name=p265 lab=RG0}
-C {devices/lab_pin.sym} 2120 870 0 0 {name=p266 lab=VSS}
-C {devices/lab_pin.sym} 2080 840 0 0 {name=p267 lab=REPB}
-C {devices/lab_pin.sym} 2120 840 0 0 {name=p268 lab=VSS}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=p489 lab=RG}
+C {devices/lab_pin.sym} 2120 390 0 0 {name=p490 lab=VSS}
+C {devices/lab_pin.sym} 2080 360 0 0 {name=p491 lab=REPB}
+C {devices/lab_pin.sym} 2120 360 0 0 {name=p492 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRST0
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=p493 lab=RTAIL}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=p494 lab=RBD0}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=p495 lab=MODE0}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=p496 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MRDUMP0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 690 0 0 {name=p497 lab=VDD}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=p498 lab=RBD0}
+C {devices/lab_pin.sym} 2080 720 0 0 {name=p499 lab=MODB0}
+C {devices/lab_pin.sym} 2120 720 0 0 {name=p500 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 980 0 0 {name=MRBIT0
 W=2.4
 L=1.2
@@ -1162,12 +1131,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 950 0 0 {name=p269 lab=RTAIL}
-C {devices/lab_pin.sym} 2120 1010 0 0 {name=p270 lab=VSS}
-C {devices/lab_pin.sym} 2080 980 0 0 {name=p271 lab=RG0}
-C {devices/lab_pin.sym} 2120 980 0 0 {name=p272 lab=VSS}
+C {devices/lab_pin.sym} 2120 950 0 0 {name=p501 lab=RBD0}
+C {devices/lab_pin.sym} 2120 1010 0 0 {name=p502 lab=VSS}
+C {devices/lab_pin.sym} 2080 980 0 0 {name=p503 lab=RG}
+C {devices/lab_pin.sym} 2120 980 0 0 {name=p504 lab=VSS}
+T {steering at 1/50, the kit minimum width rules out 1/100} 2160 580 0 0 0.2 0.2 {}
 T {10 uA} 2160 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MRN1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MRST1
 W=1
 L=0.15
 nf=1
@@ -1181,30 +1151,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 570 0 0 {name=p273 lab=RG1}
-C {devices/lab_pin.sym} 2520 630 0 0 {name=p274 lab=BG1}
-C {devices/lab_pin.sym} 2480 600 0 0 {name=p275 lab=REPE}
-C {devices/lab_pin.sym} 2520 600 0 0 {name=p276 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 720 0 0 {name=MRP1
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 690 0 0 {name=p277 lab=BG1}
-C {devices/lab_pin.sym} 2520 750 0 0 {name=p278 lab=RG1}
-C {devices/lab_pin.sym} 2480 720 0 0 {name=p279 lab=REPB}
-C {devices/lab_pin.sym} 2520 720 0 0 {name=p280 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 840 0 0 {name=MROFF1
-W=1
+C {devices/lab_pin.sym} 2520 570 0 0 {name=p505 lab=RTAIL}
+C {devices/lab_pin.sym} 2520 630 0 0 {name=p506 lab=RBD1}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=p507 lab=MODE1}
+C {devices/lab_pin.sym} 2520 600 0 0 {name=p508 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 720 0 0 {name=MRDUMP1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -1217,10 +1169,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 810 0 0 {name=p281 lab=RG1}
-C {devices/lab_pin.sym} 2520 870 0 0 {name=p282 lab=VSS}
-C {devices/lab_pin.sym} 2480 840 0 0 {name=p283 lab=REPB}
-C {devices/lab_pin.sym} 2520 840 0 0 {name=p284 lab=VSS}
+C {devices/lab_pin.sym} 2520 690 0 0 {name=p509 lab=VDD}
+C {devices/lab_pin.sym} 2520 750 0 0 {name=p510 lab=RBD1}
+C {devices/lab_pin.sym} 2480 720 0 0 {name=p511 lab=MODB1}
+C {devices/lab_pin.sym} 2520 720 0 0 {name=p512 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 980 0 0 {name=MRBIT1
 W=4.8
 L=1.2
@@ -1235,29 +1187,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 950 0 0 {name=p285 lab=RTAIL}
-C {devices/lab_pin.sym} 2520 1010 0 0 {name=p286 lab=VSS}
-C {devices/lab_pin.sym} 2480 980 0 0 {name=p287 lab=RG1}
-C {devices/lab_pin.sym} 2520 980 0 0 {name=p288 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MRN2
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 570 0 0 {name=p289 lab=RG2}
-C {devices/lab_pin.sym} 2920 630 0 0 {name=p290 lab=BG2}
-C {devices/lab_pin.sym} 2880 600 0 0 {name=p291 lab=REPE}
-C {devices/lab_pin.sym} 2920 600 0 0 {name=p292 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 720 0 0 {name=MRP2
+C {devices/lab_pin.sym} 2520 950 0 0 {name=p513 lab=RBD1}
+C {devices/lab_pin.sym} 2520 1010 0 0 {name=p514 lab=VSS}
+C {devices/lab_pin.sym} 2480 980 0 0 {name=p515 lab=RG}
+C {devices/lab_pin.sym} 2520 980 0 0 {name=p516 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MRST2
 W=2
 L=0.15
 nf=1
@@ -1268,15 +1202,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 690 0 0 {name=p293 lab=BG2}
-C {devices/lab_pin.sym} 2920 750 0 0 {name=p294 lab=RG2}
-C {devices/lab_pin.sym} 2880 720 0 0 {name=p295 lab=REPB}
-C {devices/lab_pin.sym} 2920 720 0 0 {name=p296 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 840 0 0 {name=MROFF2
-W=1
+C {devices/lab_pin.sym} 2920 570 0 0 {name=p517 lab=RTAIL}
+C {devices/lab_pin.sym} 2920 630 0 0 {name=p518 lab=RBD2}
+C {devices/lab_pin.sym} 2880 600 0 0 {name=p519 lab=MODE2}
+C {devices/lab_pin.sym} 2920 600 0 0 {name=p520 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 720 0 0 {name=MRDUMP2
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -1289,10 +1223,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 810 0 0 {name=p297 lab=RG2}
-C {devices/lab_pin.sym} 2920 870 0 0 {name=p298 lab=VSS}
-C {devices/lab_pin.sym} 2880 840 0 0 {name=p299 lab=REPB}
-C {devices/lab_pin.sym} 2920 840 0 0 {name=p300 lab=VSS}
+C {devices/lab_pin.sym} 2920 690 0 0 {name=p521 lab=VDD}
+C {devices/lab_pin.sym} 2920 750 0 0 {name=p522 lab=RBD2}
+C {devices/lab_pin.sym} 2880 720 0 0 {name=p523 lab=MODB2}
+C {devices/lab_pin.sym} 2920 720 0 0 {name=p524 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 980 0 0 {name=MRBIT2
 W=9.6
 L=1.2
@@ -1307,12 +1241,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 950 0 0 {name=p301 lab=RTAIL}
-C {devices/lab_pin.sym} 2920 1010 0 0 {name=p302 lab=VSS}
-C {devices/lab_pin.sym} 2880 980 0 0 {name=p303 lab=RG2}
-C {devices/lab_pin.sym} 2920 980 0 0 {name=p304 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=MRN3
-W=1
+C {devices/lab_pin.sym} 2920 950 0 0 {name=p525 lab=RBD2}
+C {devices/lab_pin.sym} 2920 1010 0 0 {name=p526 lab=VSS}
+C {devices/lab_pin.sym} 2880 980 0 0 {name=p527 lab=RG}
+C {devices/lab_pin.sym} 2920 980 0 0 {name=p528 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=MRST3
+W=4
 L=0.15
 nf=1
 mult=1
@@ -1325,30 +1259,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 570 0 0 {name=p305 lab=RG3}
-C {devices/lab_pin.sym} 3320 630 0 0 {name=p306 lab=BG3}
-C {devices/lab_pin.sym} 3280 600 0 0 {name=p307 lab=REPE}
-C {devices/lab_pin.sym} 3320 600 0 0 {name=p308 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 720 0 0 {name=MRP3
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 690 0 0 {name=p309 lab=BG3}
-C {devices/lab_pin.sym} 3320 750 0 0 {name=p310 lab=RG3}
-C {devices/lab_pin.sym} 3280 720 0 0 {name=p311 lab=REPB}
-C {devices/lab_pin.sym} 3320 720 0 0 {name=p312 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 840 0 0 {name=MROFF3
-W=1
+C {devices/lab_pin.sym} 3320 570 0 0 {name=p529 lab=RTAIL}
+C {devices/lab_pin.sym} 3320 630 0 0 {name=p530 lab=RBD3}
+C {devices/lab_pin.sym} 3280 600 0 0 {name=p531 lab=MODE3}
+C {devices/lab_pin.sym} 3320 600 0 0 {name=p532 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 720 0 0 {name=MRDUMP3
+W=1.28
 L=0.15
 nf=1
 mult=1
@@ -1361,10 +1277,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 810 0 0 {name=p313 lab=RG3}
-C {devices/lab_pin.sym} 3320 870 0 0 {name=p314 lab=VSS}
-C {devices/lab_pin.sym} 3280 840 0 0 {name=p315 lab=REPB}
-C {devices/lab_pin.sym} 3320 840 0 0 {name=p316 lab=VSS}
+C {devices/lab_pin.sym} 3320 690 0 0 {name=p533 lab=VDD}
+C {devices/lab_pin.sym} 3320 750 0 0 {name=p534 lab=RBD3}
+C {devices/lab_pin.sym} 3280 720 0 0 {name=p535 lab=MODB3}
+C {devices/lab_pin.sym} 3320 720 0 0 {name=p536 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 980 0 0 {name=MRBIT3
 W=19.2
 L=1.2
@@ -1379,12 +1295,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 950 0 0 {name=p317 lab=RTAIL}
-C {devices/lab_pin.sym} 3320 1010 0 0 {name=p318 lab=VSS}
-C {devices/lab_pin.sym} 3280 980 0 0 {name=p319 lab=RG3}
-C {devices/lab_pin.sym} 3320 980 0 0 {name=p320 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MRN4
-W=1
+C {devices/lab_pin.sym} 3320 950 0 0 {name=p537 lab=RBD3}
+C {devices/lab_pin.sym} 3320 1010 0 0 {name=p538 lab=VSS}
+C {devices/lab_pin.sym} 3280 980 0 0 {name=p539 lab=RG}
+C {devices/lab_pin.sym} 3320 980 0 0 {name=p540 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MRST4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -1397,30 +1313,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 570 0 0 {name=p321 lab=RG4}
-C {devices/lab_pin.sym} 3720 630 0 0 {name=p322 lab=BG4}
-C {devices/lab_pin.sym} 3680 600 0 0 {name=p323 lab=REPE}
-C {devices/lab_pin.sym} 3720 600 0 0 {name=p324 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 720 0 0 {name=MRP4
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3720 690 0 0 {name=p325 lab=BG4}
-C {devices/lab_pin.sym} 3720 750 0 0 {name=p326 lab=RG4}
-C {devices/lab_pin.sym} 3680 720 0 0 {name=p327 lab=REPB}
-C {devices/lab_pin.sym} 3720 720 0 0 {name=p328 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 840 0 0 {name=MROFF4
-W=1
+C {devices/lab_pin.sym} 3720 570 0 0 {name=p541 lab=RTAIL}
+C {devices/lab_pin.sym} 3720 630 0 0 {name=p542 lab=RBD4}
+C {devices/lab_pin.sym} 3680 600 0 0 {name=p543 lab=MODE4}
+C {devices/lab_pin.sym} 3720 600 0 0 {name=p544 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 720 0 0 {name=MRDUMP4
+W=2.56
 L=0.15
 nf=1
 mult=1
@@ -1433,10 +1331,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 810 0 0 {name=p329 lab=RG4}
-C {devices/lab_pin.sym} 3720 870 0 0 {name=p330 lab=VSS}
-C {devices/lab_pin.sym} 3680 840 0 0 {name=p331 lab=REPB}
-C {devices/lab_pin.sym} 3720 840 0 0 {name=p332 lab=VSS}
+C {devices/lab_pin.sym} 3720 690 0 0 {name=p545 lab=VDD}
+C {devices/lab_pin.sym} 3720 750 0 0 {name=p546 lab=RBD4}
+C {devices/lab_pin.sym} 3680 720 0 0 {name=p547 lab=MODB4}
+C {devices/lab_pin.sym} 3720 720 0 0 {name=p548 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 980 0 0 {name=MRBIT4
 W=38.4
 L=1.2
@@ -1451,13 +1349,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 950 0 0 {name=p333 lab=RTAIL}
-C {devices/lab_pin.sym} 3720 1010 0 0 {name=p334 lab=VSS}
-C {devices/lab_pin.sym} 3680 980 0 0 {name=p335 lab=RG4}
-C {devices/lab_pin.sym} 3720 980 0 0 {name=p336 lab=VSS}
+C {devices/lab_pin.sym} 3720 950 0 0 {name=p549 lab=RBD4}
+C {devices/lab_pin.sym} 3720 1010 0 0 {name=p550 lab=VSS}
+C {devices/lab_pin.sym} 3680 980 0 0 {name=p551 lab=RG}
+C {devices/lab_pin.sym} 3720 980 0 0 {name=p552 lab=VSS}
 T {160 uA} 3760 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MRSW
-W=3.2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -1470,10 +1368,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1170 0 0 {name=p337 lab=RDRAIN}
-C {devices/lab_pin.sym} 2120 1230 0 0 {name=p338 lab=RTAIL}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=p339 lab=VSW}
-C {devices/lab_pin.sym} 2120 1200 0 0 {name=p340 lab=VSS}
+C {devices/lab_pin.sym} 2120 1170 0 0 {name=p553 lab=RDRAIN}
+C {devices/lab_pin.sym} 2120 1230 0 0 {name=p554 lab=RTAIL}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=p555 lab=VSW}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=p556 lab=VSS}
 T {switch at 1/100} 2160 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=MRCAS
 W=10
@@ -1489,8 +1387,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1290 0 0 {name=p341 lab=ATEST}
-C {devices/lab_pin.sym} 2120 1350 0 0 {name=p342 lab=RDRAIN}
-C {devices/lab_pin.sym} 2080 1320 0 0 {name=p343 lab=VCAS}
-C {devices/lab_pin.sym} 2120 1320 0 0 {name=p344 lab=VSS}
+C {devices/lab_pin.sym} 2120 1290 0 0 {name=p557 lab=ATEST}
+C {devices/lab_pin.sym} 2120 1350 0 0 {name=p558 lab=RDRAIN}
+C {devices/lab_pin.sym} 2080 1320 0 0 {name=p559 lab=VCAS}
+C {devices/lab_pin.sym} 2120 1320 0 0 {name=p560 lab=VSS}
 T {cascode at 1/100} 2160 1300 0 0 0.2 0.2 {}

@@ -23,11 +23,11 @@ xdut vdd_dac 0 iref mod0 mod1 mod2 mod3 mod4 rep_en vcas vbn tail atest ldd_dac
 ratest vdd atest 1k
 cvbn vbn 0 3.7p
 
-* switch stand-in, on side
+* switch stand-in, on side, gate high level VDD less 0.16 V
 vtail tail tail_sw 0
-vgate swgate 0 {vdd-0.2}
-xsw swdrain swgate tail_sw 0 sky130_fd_pr__nfet_01v8 W=320 L=0.15 nf=32 ad=48.4 as=52.2 pd=666 ps=700 nrd=0.001 nrs=0.001
-xcas out vcas swdrain 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=40 ad=152 as=152 pd=2040 ps=2040 nrd=0.0003 nrs=0.0003
+vgate swgate 0 {vdd-0.16}
+xsw swdrain swgate tail_sw 0 sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 nrd=0.0007 nrs=0.0007
+xcas out vcas swdrain 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6 nrd=0.0003 nrs=0.0003
 vout out 0 1.6
 
 .control
