@@ -66,6 +66,26 @@ Mismatch runs all alike
    ``mc_source`` re-applies ``.option seed``, so every sample was the same.
    Each sample is seeded by ``setseed`` before ``mc_source``.
 
+Code step settled in microseconds
+   With gate-switched bits, a MOD 15 to 16 step shared the 16 mA bit's 27 pF
+   gate with the 290 pF VBD decoupling, VBD dipped by 1/11, and the tail took
+   1.4 to 4.7 us to come within 1% through the 100 uA reference. Every bit's
+   gate now stays on VBD and a switch pair steers its drain current to TAIL
+   or to a dump at VDD. The tail settles to 2% within 0.5 to 1 ns at every
+   corner in the block testbench. At code 0 the dump draws 31 mA from VDD,
+   which the power row (read at code 31) does not see.
+
+Slow settling that was the integrator
+   A 31 to 1 step showed a 5% error for 100 ns. Under trapezoidal
+   integration the charge of the off steering switches rang (a -46 uA drain
+   current at zero gate-source voltage). The DAC testbench runs gear
+   integration.
+
+1% settling at ff_cold (open)
+   A 1 to 31 step takes 31 to 36 ns to come within 1% at ff_cold, while 2%
+   takes 0.5 ns. VBD recovering from its 1.1% drain-step kick through the
+   reference is the likely cause; it was not confirmed.
+
 Delay line and pulse stage
 --------------------------
 
@@ -95,6 +115,20 @@ Last cell's weight not binary
    A second segment, trimmed to 3.15 um, sets its weight at tt. The weight
    still moves with temperature, so the window is not monotonic at ff_hot and
    steps over 30 ps at ss_cold (open).
+
+Delay range at every corner (open)
+   Three further variants were run at ss_cold and ff_hot, and none improved on
+   the cell above. DLY2 spread over the inner cells made code 4 fall 28 to
+   58 ps under code 3, because the delay grows much faster than the current
+   moved into the latch. Seven equal units laid out as 1-2-4 over the cells
+   gave first units of 7 to 13 ps and second ones of 20 to 40 ps. Wider
+   signal pairs raised the ff_hot step but also the ss_cold one (38.6 ps) and
+   the offset. The measured spread explains it: the code-0 window at ss_hot
+   is 1.58 times that at ff_cold, so the step may vary by at most 1.14 between
+   the corners, while every latch-tuned variant varied by 1.4 to 1.7, with
+   the poly resistance alone moving the swing by 1.30. The rows need a tuning
+   element whose step does not follow the load resistance (taps blended by
+   interpolation, or a current into a capacitance).
 
 Whole circuit
 -------------
@@ -138,6 +172,12 @@ Benches and measurement
 Waveform cut short
    ``option interp`` with a 0.5 ps step gave a die-current file that stopped
    at 16 ns of a 65 ns run. The benches write ngspice's own time points.
+
+Code step judged on the ring
+   Judging every bit after a code step against the new level read the ring
+   of isolated ones (8.5 mA) as unsettled modulation, so the step never
+   settled. The code-step bench now runs 000111 data and judges the last bit
+   of each run, when the ring has died.
 
 Device parameters lost on reset
    A ``save`` of a device parameter (the off switch threshold) does not

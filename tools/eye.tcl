@@ -35,7 +35,7 @@ close $handle
 
 set script [file rootname $png].gp
 set handle [open $script w]
-puts $handle "set terminal pngcairo size 640,420 font ',10'"
+puts $handle "set terminal pngcairo size 640,420 font ',10' noenhanced"
 puts $handle "set output '$png'"
 puts $handle "set title '$title: dj [format %.1f [dict get $figures dj_ps]] ps, rise [format %.0f [dict get $figures rise_ps]] ps, fall [format %.0f [dict get $figures fall_ps]] ps'"
 puts $handle "set xlabel 'time in the bit (ps)'"

@@ -27,7 +27,62 @@ the ringing of the bond wires against the pad and driver capacitance.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/ldd.toml` (the run of
+`make check`) on the commit that last changed this table. Every analog block
+was simulated as its schematic netlist, with junction areas and estimated wire
+loads; no layout is drawn yet. Worst is over the five corners unless a corner
+is named. The locked rows of the specification come first.
+
+| row | limit | worst | where | kind |
+|---|---|---|---|---|
+| PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | schematic |
+| modulation current at code 31 | at least 24 mApp | 30.98 mApp | ss_hot | schematic |
+| PRBS7 deterministic jitter | at most 50 ps | 21.8 ps (12.0 to 21.8) | tt | schematic |
+| PRBS7 deterministic jitter, stretch | at most 30 ps | 21.8 ps | tt | schematic |
+| 20-80% rise | at most 90 ps | 80.0 ps | ss_cold | schematic |
+| 20-80% fall | at most 90 ps | 86.1 ps | ff_hot | schematic |
+| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -4.03% to +0.38% | tt, 1.62 V | schematic |
+| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | +1.60% | ff_hot | schematic |
+| core power, PRBS7, every code at maximum | at most 45 mW | 38.75 mW | tt | schematic |
+| PRBS15 eye height of the model | at least 70% | not measured | | model not built |
+| model against transistors, PRBS7 jitter | at most 10 ps | not measured | | model not built |
+| test register bench, reset, flow | 0 failures, no slack below 0 | not measured | | logic not built |
+
+The rows of the project's own come from the design review.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| overshoot, pulse at full amplitude | at most 20% | 41.5% | tt | open |
+| pulse against PE_OFF, overshoot | at least 0 | -0.40% | ss_cold | open |
+| laser pad minimum | at least 0.8 V | 0.95 V | ss_cold | met |
+| pulse pairs, largest terminal voltage | at most 1.98 V | 1.71 V | ff_hot | met |
+| VCAS at VLD 3.0 and 3.6 V | 2.6 to 2.8 V | 2.458 V and 2.995 V | ss_hot, ff_cold | open |
+| switch tail at code 31 | at least 0.3 V | 0.374 V | ss_hot | met |
+| switch drain above tail | at least 0.2 V | 0.360 V | ff_hot | met |
+| off switch device under threshold | at least 0.1 V | 0.186 V | ss_cold | met |
+| switch pair, largest terminal voltage | at most 1.98 V | 1.90 V | ff_cold | met |
+| pulse window at DLY 0 | at most 120 ps | 112.5 ps | ss_hot | met |
+| pulse window at DLY 7 | at least 260 ps | 184 ps | ff_hot | open |
+| pulse window step | at most 30 ps | 32.8 ps | ss_cold | open |
+| pulse window, smallest step | at least 0 | -8.6 ps | ff_hot | open |
+| VBN after MOD 15 to 16 | at most 5% | 0.23% | ss_hot | met |
+| settling after MOD 15 to 16 | at most 10 ns | 0 ns (first judged bit) | every corner | met |
+| forced high and low against held levels | +/-2% | -0.35% | ff_hot | met |
+| feedthrough while forced | at most 2% | 0.15% | ff_hot | met |
+
+Open rows stand in `signoff/pending` with their reasons, and `doc/failures.rst`
+records how they were met or why not. One PRBS7 run of the whole circuit takes
+136 to 172 s of CPU on one thread. The eye of the laser-die current at tt from
+the same run:
+
+![PRBS7 eye at tt](doc/eye_tt.png)
+
+The pulse codes that PRBS7 runs come from `make sweep` at tt
+(`benches/pe_codes.csv`, record in `doc/sweeps/tt.csv`). After the predriver's
+duty-cycle offset went in, the sweep found jitter lowest with the pulse tail
+at zero (PEA 0), and the pulse at full amplitude adds 3 ps at tt. The
+couplers and the pulse stage's load resistors still damp the ring as a
+snubber.
 
 ## Ports
 
