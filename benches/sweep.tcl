@@ -57,7 +57,7 @@ set decks {}
 for {set dly 0} {$dly <= 7} {incr dly} {lappend decks [start_job $dly]}
 
 # a fixed number of parallel runs, each one thread
-proc run_all {decks jobs outputs_of} {
+proc run_all {decks jobs} {
     global folder
     set running {}
     set failures {}
@@ -86,7 +86,7 @@ proc run_all {decks jobs outputs_of} {
 }
 
 ldd::bench::spiceinit $folder
-set failures [run_all $decks $jobs {}]
+set failures [run_all $decks $jobs]
 if {[llength $failures]} {
     puts stderr "sweep: ngspice failed: $failures"
     exit 1
@@ -129,7 +129,7 @@ foreach candidate [lrange $candidates 0 [expr {$confirmed - 1}]] {
     lappend decks $deck
 }
 foreach status [glob -nocomplain [file join $folder *.status]] {file delete $status}
-set failures [run_all $decks $jobs {}]
+set failures [run_all $decks $jobs]
 if {[llength $failures]} {
     puts stderr "sweep: ngspice failed: $failures"
     exit 1

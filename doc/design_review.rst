@@ -126,12 +126,12 @@ Status after the first cut
 --------------------------
 
 The first-cut circuit was run through every covering bench at the five
-corners. R3, R4, R5, R8, S2 and S5 hold there. R6 holds for the other tails
-(VBN moves by 0.13% at most), but the modulation itself needs microseconds to
-settle after a code step, because the 16 mA bit's gate shares charge with the
-VBD decoupling. R1 is only partly met. The snubber sets the overshoot at 30 to
-37% of the modulation and the pulse changes it by under 1%, while the jitter
-limit is met through a duty-cycle offset in the predriver. R7 holds at tt and
-ss_hot only. S3 keeps the thin-oxide limit everywhere, but VCAS leaves the
-2.6 to 2.8 V window at ss_hot and ff_cold. The open rows are listed in
+corners. R2, R3, R4, R5, R6, R8, S2 and S5 hold there. R6 needed the DAC bits
+to be steered at their drains instead of switched at their gates. R1 is only
+partly met: the snubber damps the ring, but the overshoot stays at 30 to 41%
+of the modulation, and the pulse at full amplitude adds a little ringing, so
+the tt sweep runs it at PEA 0. The jitter limit (and its stretch row) is met
+through a duty-cycle offset in the predriver. R7 holds at ss_hot and ss_cold
+for the range only. S3 keeps the thin-oxide limit everywhere, but VCAS leaves
+the 2.6 to 2.8 V window at ss_hot and ff_cold. The open rows are listed in
 ``signoff/pending`` with their figures.

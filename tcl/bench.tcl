@@ -27,11 +27,14 @@ proc ldd::bench::pattern_run {bits file} {
 # the kit's model files for a corner, as signoff's header lists them
 proc ldd::bench::kit_header {pdk process res cap temp vdd vld} {
     set combined [file join $pdk libs.tech combined]
+    set spread [dict create typical nom high high low low]
+    set res_spread [dict get $spread $res]
+    set cap_spread [dict get $spread $cap]
     set lines {}
     foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
     foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_nom.spice \
-            continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res_spread.spice \
+            continuous/parameters_cap_$cap_spread.spice continuous/models_global.spice continuous/models_fet.spice \
             continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
             continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
             rescap/res_${res}__cap_${cap}.spice rescap/res_${res}__cap_${cap}__lin.spice] {

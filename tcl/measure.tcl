@@ -80,6 +80,26 @@ proc ldd::measure::wrap {phase period} {
     return $phase
 }
 
+# mean phase of the crossings of level between from and to against the bit
+# grid that starts at start, from 0 to ui
+proc ldd::measure::grid_phase {wave level start from to ui} {
+    set edges [crossings $wave $level $from $to]
+    if {[llength $edges] < 4} {
+        error "only [llength $edges] crossings of mid-level"
+    }
+    set pi [expr {acos(-1)}]
+    set sum_cos 0.0
+    set sum_sin 0.0
+    foreach edge $edges {
+        set angle [expr {2 * $pi * ([lindex $edge 0] - $start) / $ui}]
+        set sum_cos [expr {$sum_cos + cos($angle)}]
+        set sum_sin [expr {$sum_sin + sin($angle)}]
+    }
+    set phase [expr {atan2($sum_sin, $sum_cos) * $ui / (2 * $pi)}]
+    if {$phase < 0} {set phase [expr {$phase + $ui}]}
+    return $phase
+}
+
 # 20-80% edge time between settled levels low and high, on the edge that
 # starts near start; direction 1 for a rise, -1 for a fall
 proc ldd::measure::edge_time {wave low high start direction ui} {
@@ -142,20 +162,7 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
     set judged_end [expr {$start + $count * $ui}]
     set high_guess [lindex [lsort -real $values] end]
     set low_guess [lindex [lsort -real $values] 0]
-    set sum_cos 0.0
-    set sum_sin 0.0
-    set edges [crossings $wave [expr {($high_guess + $low_guess) / 2.0}] $first $judged_end]
-    if {[llength $edges] < 4} {
-        error "only [llength $edges] crossings of mid-level"
-    }
-    set pi [expr {acos(-1)}]
-    foreach edge $edges {
-        set angle [expr {2 * $pi * ([lindex $edge 0] - $start) / $ui}]
-        set sum_cos [expr {$sum_cos + cos($angle)}]
-        set sum_sin [expr {$sum_sin + sin($angle)}]
-    }
-    set phase [expr {atan2($sum_sin, $sum_cos) * $ui / (2 * $pi)}]
-    if {$phase < 0} {set phase [expr {$phase + $ui}]}
+    set phase [grid_phase $wave [expr {($high_guess + $low_guess) / 2.0}] $start $first $judged_end $ui]
 
     # latency in whole bits: the shift whose eye-centre samples match the pattern best
     set best ""
@@ -216,20 +223,7 @@ proc ldd::measure::settling {wave bits start ui from tolerance swing} {
     lassign $wave times values
     set last [lindex $times end]
     set middle [expr {([lindex [lsort -real $values] end] + [lindex [lsort -real $values] 0]) / 2.0}]
-    set edges [crossings $wave $middle $start $last]
-    if {[llength $edges] < 4} {
-        error "only [llength $edges] crossings of mid-level"
-    }
-    set pi [expr {acos(-1)}]
-    set sum_cos 0.0
-    set sum_sin 0.0
-    foreach edge $edges {
-        set angle [expr {2 * $pi * ([lindex $edge 0] - $start) / $ui}]
-        set sum_cos [expr {$sum_cos + cos($angle)}]
-        set sum_sin [expr {$sum_sin + sin($angle)}]
-    }
-    set phase [expr {atan2($sum_sin, $sum_cos) * $ui / (2 * $pi)}]
-    if {$phase < 0} {set phase [expr {$phase + $ui}]}
+    set phase [grid_phase $wave $middle $start $start $last $ui]
 
     # latency: whole bits that best line the samples up with the pattern
     set best ""

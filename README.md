@@ -84,6 +84,28 @@ at zero (PEA 0), and the pulse at full amplitude adds 3 ps at tt. The
 couplers and the pulse stage's load resistors still damp the ring as a
 snubber.
 
+## Design notes
+
+VCAS is made inside ldd_switch as VDD plus the gate-source voltage of a
+low-density thick-oxide diode fed from VLD through a resistor, so that the
+cascodes' own threshold cancels and VLD hardly matters. A 10.9 kohm bleed on
+each switch drain keeps the off cascode conducting, so the off drain cannot
+float up to VCAS; it adds about 0.15 mA to both laser currents and nothing to
+the modulation.
+
+The DAC bits keep their gates on their own bias line at every code, and a
+switch pair steers each bit's current to the tail or to a dump at VDD, so a
+code change moves no gate charge. Note that the dumped current is drawn from
+VDD: at code 0 the core draws about 31 mA more than at code 31.
+
+Stage 2 of the predriver carries a 0.55 mA offset current on its negative
+output. Without it the laser's ones come out 30 to 50 ps short, most of that
+from the switch pair itself, and PRBS7 jitter reached 55 ps at ss_hot.
+
+D and DD sit 0.3 V under VDD, with 0.4 V per side, because the pulse pairs
+sit under thick-oxide cascodes whose gates are at VDD. The cascodes keep the
+pulse pairs under 1.98 V while the ring drives the coupler nodes above VDD.
+
 ## Ports
 
 | port | direction | description |
@@ -123,6 +145,9 @@ Set-up for the main job, which builds the netlists, runs the tests and runs
 
     make check
 
+This is also the test command that CI runs (`.ci/run`). It ends by printing
+`signoff/pending`, the list of what is not met or not built yet.
+
 Set-up for the tests alone (the Tcl measurement code):
 
     make test
@@ -143,5 +168,6 @@ with PRBS7, and writes `benches/pe_codes.csv` with its record in
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
 | `tcl/` | PRBS, stimulus, measurement and bench code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
+| `tools/` | eye plot |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, sweep records |
