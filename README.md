@@ -71,8 +71,9 @@ The rows of the project's own come from the design review.
 | feedthrough while forced | at most 2% | 0.15% | ff_hot | met |
 
 Open rows stand in `signoff/pending` with their reasons, and `doc/failures.rst`
-records how they were met or why not. One PRBS7 run of the whole circuit takes
-136 to 172 s of CPU on one thread. The eye of the laser-die current at tt from
+records how they were met or why not. One PRBS7 run of the whole circuit took
+136 to 207 s of CPU on one thread in the runs so far (the higher figures
+with eight runs sharing the machine). The eye of the laser-die current at tt from
 the same run:
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
