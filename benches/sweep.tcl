@@ -59,6 +59,7 @@ for {set dly 0} {$dly <= 7} {incr dly} {lappend decks [start_job $dly]}
 # a fixed number of parallel runs, each one thread
 proc run_all {decks jobs} {
     global folder
+    set checked $decks
     set running {}
     set failures {}
     while {[llength $decks] || [llength $running]} {
@@ -81,6 +82,12 @@ proc run_all {decks jobs} {
         set code [string trim [read $handle]]
         close $handle
         if {$code ne "0"} {lappend failures $deck}
+    }
+    foreach deck $checked {
+        set handle [open [file rootname $deck].log r]
+        set text [read $handle]
+        close $handle
+        if {[catch {ldd::bench::check_log $deck $text} message]} {lappend failures $message}
     }
     return $failures
 }

@@ -51,6 +51,15 @@ proc ldd::bench::spiceinit {folder} {
     close $handle
 }
 
+# an ngspice log that reports an error or a stopped analysis fails
+proc ldd::bench::check_log {deck text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
+            error "ngspice reported a fault in $deck: $line"
+        }
+    }
+}
+
 # runs a deck in its folder; any error or a missing output fails
 proc ldd::bench::run {folder deck outputs} {
     spiceinit $folder
@@ -64,11 +73,7 @@ proc ldd::bench::run {folder deck outputs} {
     if {$status} {
         error "ngspice failed on $deck: $message\n[string range $text end-2000 end]"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|singular matrix} $line]} {
-            error "ngspice reported a fault in $deck: $line"
-        }
-    }
+    check_log $deck $text
     foreach output $outputs {
         if {![file exists [file join $folder $output]]} {
             error "ngspice wrote no $output for $deck"

@@ -160,8 +160,9 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
     set first [expr {$start + $measured_from * $ui}]
     set last [lindex $times end]
     set judged_end [expr {$start + $count * $ui}]
-    set high_guess [lindex [lsort -real $values] end]
-    set low_guess [lindex [lsort -real $values] 0]
+    set sorted [lsort -real $values]
+    set high_guess [lindex $sorted end]
+    set low_guess [lindex $sorted 0]
     set phase [grid_phase $wave [expr {($high_guess + $low_guess) / 2.0}] $start $first $judged_end $ui]
 
     # latency in whole bits: the shift whose eye-centre samples match the pattern best
@@ -222,7 +223,8 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
 proc ldd::measure::settling {wave bits start ui from tolerance swing} {
     lassign $wave times values
     set last [lindex $times end]
-    set middle [expr {([lindex [lsort -real $values] end] + [lindex [lsort -real $values] 0]) / 2.0}]
+    set sorted [lsort -real $values]
+    set middle [expr {([lindex $sorted end] + [lindex $sorted 0]) / 2.0}]
     set phase [grid_phase $wave $middle $start $start $last $ui]
 
     # latency: whole bits that best line the samples up with the pattern
