@@ -7,9 +7,19 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test check signoff pending eye sweep stimulus clean
+.PHONY: all tools netlists test check signoff pending eye sweep stimulus clean
 
 all: netlists
+
+# debian packages of the tcl scripts and the eye plot, installed where missing
+tools:
+	@missing=""; \
+	command -v tclsh > /dev/null || missing="$$missing tcl8.6"; \
+	command -v gnuplot > /dev/null || missing="$$missing gnuplot-nox"; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing > /dev/null; \
+	fi
 
 netlists: $(NETLISTS)
 
@@ -23,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 stimulus:
 	tclsh benches/stimulus/generate.tcl
 
-test:
+test: tools
 	tclsh tests/all.tcl
 
 signoff: netlists
@@ -39,7 +49,7 @@ check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-eye: netlists
+eye: tools netlists
 	signoff sim signoff/ldd.toml prbs7 --corner tt
 	tclsh tools/eye.tcl build/signoff/ldd.sim.prbs7/spec/prbs7/tt/die.txt build/eye_tt.png
 

@@ -122,6 +122,138 @@ a circuit existed.
        toggle.
      - swing bench (forced levels and ripple at every corner)
 
+Review of the first cut
+-----------------------
+
+The first cut was run again on a clean clone and read as netlists and
+waveforms (the sign-off run, the ring at tt with and without the pulse, the
+stack's node voltages at ss_cold and ff_cold, power at MOD 0 and ``make eye``
+on a fresh clone). The plan was then revised, and the revision was read in
+its turn (D1 to D5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Every signed-off run used PEA 0, which is the circuit of PE_OFF. At full
+       amplitude the overshoot moved by -0.40 to +0.28 points and stayed at 30
+       to 42%. At tt the pulse window ran from 115 ps before the laser
+       current's mid-level crossing to 70 ps after it, while the overshoot
+       peaks 160 ps after it, and the coupler aided the edge.
+     - breaks the function the IP rests on
+     - DLY sets the pulse's start through tuned cells, fixed cells set its
+       width, the pulse opposes the overshoot, a separate snubber damps the
+       rest, and the sweep scores overshoot.
+     - ring bench at the corner's codes (ring_overshoot, ring_pulse_gain);
+       sweep records at every corner
+   * - C2
+     - ff_cold with VLD 3.0 V: tail 0.80 V, VCAS 2.92 V and switch drain
+       1.20 V under a 1.34 V pad, so the cascode had 0.14 V settled and none
+       at the dip. The fast corners gave the slowest edges (fall 86.1 ps at
+       ff_hot).
+     - breaks compliance, leaves 4 ps on the edge rows
+     - The tail is held near 0.4 V through the predriver's high level, and
+       VCAS comes from a replica of the on-side stack.
+     - bias bench (tail window, cascode and switch margins at VLD 3.0 and
+       3.6 V); ring bench (ring_sag)
+   * - C3
+     - Bits that were off dumped their current into VDD, so core power was
+       38.75 mW at MOD 31 but 95.3 mW at MOD 0.
+     - breaks the intent of the power row
+     - An off bit carries no current. Every gate stays on VBD and each bit
+       is switched in its drain.
+     - power bench at MOD 0 (power_mod0); codestep bench
+   * - C4
+     - The ring bench ran DLY 4 and PEA 7 at every corner instead of the
+       corner's codes, and printed no current sag.
+     - hid C1 and C2
+     - The ring bench reads the corner's codes from the committed table and
+       prints the stack's channel-current sag.
+     - ring bench
+   * - C5
+     - The sweep was stale (18.7 ps in its record against 21.8 ps signed off
+       at the same codes), built its own model header and scored jitter
+       alone, which cannot choose a pulse that damps.
+     - hid C1
+     - The sweep is a bench of the sign-off configuration run by ``make
+       sweep`` at every corner through the sign-off models, scores overshoot
+       with the jitter under 30 ps, and its record is committed with the
+       table.
+     - sweep records; prbs7 and ring at the recorded codes
+   * - C6
+     - ``make eye`` failed on a fresh machine because nothing installed
+       gnuplot, and the README called ``make check`` the main job.
+     - a user's first command fails
+     - ``make eye`` is the main job and ``make check`` the tests; both
+       install the packages they use.
+     - both commands on a fresh clone with an empty HOME
+   * - C7
+     - Only GP and GN carried a wire load (20 fF each); TAIL, D, DD and the
+       bias lines carried none.
+     - degrades the edge and delay figures
+     - Estimates from a floorplan sketch on every net between blocks that
+       stays schematic.
+     - the netlists; the floorplan note (``doc/floorplan.rst``)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - One resistor cannot be both snubber and pulse load. At tt the share of
+       the pulse current that reaches the coupler at 1 to 2 GHz is 0.44 to
+       0.68 at 50 ohm and 0.84 to 0.89 at 200 ohm, while the loop's damping
+       ratio falls from 0.54 to 0.23. Stage 3 draws 8 mA, not the 6 mA of the
+       first power table.
+     - breaks the overshoot rows or the power row
+     - A separate series-RC snubber of about 50 ohm on each output and a
+       pulse load of about 100 ohm, at least 4 mA per pair, inside 45 mW.
+     - ring bench; power bench; prbs7 edges
+   * - D2
+     - With gate-switched bits a MOD 15 to 16 step drops VBD by 1/11 and
+       every bit that is on to about 55% for about 0.5 us. With drain
+       switching a 0 to 31 step still kicks VBD by about 20 mV.
+     - breaks the function at a code change
+     - Gates stay on VBD and each bit is switched in its drain with no dump.
+       The code-step bench adds 0 to 31 and 31 to 0 with data held.
+     - codestep bench (codestep_up_settle, codestep_down_settle)
+   * - D3
+     - One slow fixed cell of 200 ps has edges of 400 to 500 ps, so after an
+       isolated bit the window shrinks to 105 to 117 ps and the DD pair
+       switches only halfway.
+     - breaks the pulse on isolated bits, adds jitter
+     - DD - D of 100 to 200 ps from short fixed cells of at most about 50 ps.
+     - delay bench (width after an isolated bit and after a long run)
+   * - D4
+     - The ring drives the pulse stage's drains 0.45 to 0.55 V above VDD.
+     - breaks the thin-oxide limit
+     - The pulse pairs hang under g5v0d10v5 cascodes, as in the first cut.
+     - ring bench (ring_pulse_thin_oxide with PE_OFF, the corner's codes and
+       PEA 7)
+   * - D5
+     - At ff_cold with VLD 3.0 V a 0.5 V tail leaves the switch and cascode
+       too little at the dip (about 6% sag), and at each crossing the tail
+       falls by about 0.2 V, so a 0.35 V tail starves the bits mid-edge.
+     - breaks the sag row, degrades margin
+     - Tail held at about 0.4 V within 0.05 V, and the bits kept saturated
+       through the crossing.
+     - bias bench (tail window, bit margin at the edge); ring bench
+       (ring_sag at ff_cold and ss_cold)
+
 Status after the first cut
 --------------------------
 

@@ -45,3 +45,11 @@ proc ldd::prbs::longest_run {bits value} {
     }
     return $best
 }
+
+# short pattern of the sweep and the mismatch bench: the end of prbs7, with
+# its longest runs, ahead of its first 44 bits; the 40 after the first 12 are
+# judged
+proc ldd::prbs::short {} {
+    set bits [prbs7]
+    return [concat [lrange $bits end-11 end] [lrange $bits 0 43]]
+}

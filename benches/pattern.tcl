@@ -1,4 +1,5 @@
-# prbs7 at code 31 with the corner's delay and amplitude codes, on transistors
+# a data pattern at code 31 with the corner's delay and amplitude codes, on
+# transistors: prbs7 (the default) or the short pattern of the sweep
 set root [pwd]
 foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl} {
     source [file join $root tcl $file]
@@ -6,7 +7,7 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl} {
 
 foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "prbs7: $name is not set"
+        puts stderr "pattern: $name is not set"
         exit 1
     }
 }
@@ -14,24 +15,40 @@ set folder $env(SIGNOFF_DIR)
 lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $env(SIGNOFF_CORNER)] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
 
-set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
+set pattern [expr {[llength $argv] ? [lindex $argv 0] : "prbs7"}]
+switch -- $pattern {
+    prbs7 {
+        set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
+        set lead $ldd::timing::lead
+        set count $ldd::timing::period
+    }
+    short {
+        set bits [ldd::prbs::short]
+        set lead 12
+        set count 40
+    }
+    default {
+        puts stderr "pattern: no pattern $pattern"
+        exit 1
+    }
+}
 set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-set deck [file join $folder prbs7.sp]
+set deck [file join $folder $pattern.sp]
 set handle [open $deck w]
-puts -nonewline $handle [ldd::bench::deck $root "prbs7 at $env(SIGNOFF_CORNER)" $header $codes \
-    [file join $root benches stimulus prbs7.sp] [ldd::bench::pattern_run $bits die.txt]]
+puts -nonewline $handle [ldd::bench::deck $root "$pattern at $env(SIGNOFF_CORNER)" $header $codes \
+    [file join $root benches stimulus $pattern.sp] [ldd::bench::pattern_run $bits die.txt]]
 close $handle
 
 if {[catch {
     set cpu [ldd::bench::run $folder $deck die.txt]
     set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder die.txt]] \
-        $bits $ldd::timing::start $ldd::timing::ui $ldd::timing::lead $ldd::timing::period]
+        $bits $ldd::timing::start $ldd::timing::ui $lead $count]
 } message]} {
-    puts stderr "prbs7: $message"
+    puts stderr "$pattern: $message"
     exit 1
 }
 
-puts "prbs7 at $env(SIGNOFF_CORNER) took [format %.0f $cpu] s of cpu"
+puts "$pattern at $env(SIGNOFF_CORNER) took [format %.0f $cpu] s of cpu"
 foreach name {dj_ps bit_errors rise_ps fall_ps} {
     if {[dict get $figures $name] ne ""} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]

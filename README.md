@@ -141,23 +141,22 @@ capacitance and the 20 mA bias tee belong to the testbench
 
 ## Use
 
-Set-up for the main job, which builds the netlists, runs the tests and runs
-`signoff run` on every configuration in `signoff/`:
+The main job runs the whole circuit at tt with PRBS7, prints its figures and
+draws the eye of the laser-die current into `build/eye_tt.png`:
+
+    make eye
+
+The tests build the netlists, run the tests of the Tcl measurement code and
+run `signoff run` on every configuration in `signoff/`. They end by printing
+`signoff/pending`, the list of what is not met or not built yet. CI runs the
+same command (`.ci/run`):
 
     make check
 
-This is also the test command that CI runs (`.ci/run`). It ends by printing
-`signoff/pending`, the list of what is not met or not built yet.
-
-Set-up for the tests alone (the Tcl measurement code):
-
-    make test
-
-`make eye` runs the whole circuit at tt with PRBS7 and draws the eye of the
-laser-die current into `build/eye_tt.png`. `make sweep` scores every pair of
-delay and amplitude codes at tt on a short pattern, confirms the best three
-with PRBS7, and writes `benches/pe_codes.csv` with its record in
-`doc/sweeps/tt.csv`.
+Both install the Debian packages they use where these are missing (tclsh,
+gnuplot), so they must run as root on a fresh machine. `make test` runs the
+Tcl tests alone. `make sweep` chooses the pulse codes of every corner, as
+described under Pulse codes.
 
 ## Layout of the tree
 
