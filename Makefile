@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tools netlists test check signoff pending eye sweep stimulus clean
+.PHONY: all tools netlists test check signoff pending eye sweep crossed stimulus clean
 
 all: netlists
 
@@ -55,6 +55,20 @@ eye: tools netlists
 
 sweep: netlists
 	tclsh benches/sweep.tcl tt
+
+# each block's shortest bench at the crossed corners, outside CI; the rows'
+# lines go to doc/crossed.txt, misses too
+CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_passives_low ff_passives_high
+CROSSED_BENCHES := bias swing delay ring prbs7
+crossed: tools netlists
+	@mkdir -p build/crossed; record=doc/crossed.txt; \
+	echo "# rows at the crossed corners of benches/crossed.toml; written by make crossed" > $$record; \
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  log=build/crossed/$$bench.$$corner.log; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner > $$log 2>&1 \
+	    || echo "$$bench at $$corner: signoff sim failed, see $$log" >> $$record; \
+	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
+	done; done; cat $$record
 
 clean:
 	rm -rf build
