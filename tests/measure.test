@@ -36,6 +36,13 @@ test prbs7-length {one period, balanced} -body {
     list [llength $bits] [llength [lsearch -all $bits 1]] [ldd::prbs::longest_run $bits 1] [lindex [ldd::prbs::longest_run $bits 0] 1]
 } -result {127 64 {120 7} 6}
 
+test short-pattern {56 bits: the last 12 of prbs7, then its first 44} -body {
+    set bits [ldd::prbs::short]
+    set prbs [ldd::prbs::prbs7]
+    list [llength $bits] [expr {[lrange $bits 0 11] eq [lrange $prbs end-11 end]}] \
+        [expr {[lrange $bits 12 end] eq [lrange $prbs 0 43]}]
+} -result {56 1 1}
+
 test clean-pattern {no jitter, no errors, edges as drawn} -body {
     set figures [measure {}]
     list [near [dict get $figures dj_ps] 0 0.05] [dict get $figures bit_errors] \
