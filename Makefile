@@ -53,8 +53,12 @@ eye: tools netlists
 	signoff sim signoff/ldd.toml prbs7 --corner tt
 	tclsh tools/eye.tcl build/signoff/ldd.sim.prbs7/spec/prbs7/tt/die.txt build/eye_tt.png
 
-sweep: netlists
-	tclsh benches/sweep.tcl tt
+# pulse codes of every corner; each run rewrites its row of benches/pe_codes.csv
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+sweep: tools netlists
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/ldd.toml sweep --corner $$corner || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossed corners, outside CI; the rows'
 # lines go to doc/crossed.txt, misses too

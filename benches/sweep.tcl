@@ -1,184 +1,165 @@
-# delay and amplitude codes for one corner: every pair scored on a short
-# pattern, the best few confirmed with prbs7, the winner written to pe_codes.csv
-set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl corners.tcl stimulus.tcl} {
+# pulse codes of one corner, run by make sweep through signoff sim: every
+# delay and amplitude code scored by its overshoot after one edge each way,
+# the lowest checked on the short pattern and confirmed with prbs7; writes
+# the corner's row of benches/pe_codes.csv and its record in doc/sweeps
+set root [pwd]
+foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl ring.tcl} {
     source [file join $root tcl $file]
 }
 
-set corner [lindex $argv 0]
-set jobs 4
-set confirmed 3
-set pdk [file join $env(PDK_ROOT) sky130A]
-set corners [ldd::corners::read [file join $root signoff ldd.limits.toml]]
-if {![dict exists $corners $corner]} {
-    puts stderr "sweep: no corner $corner"
-    exit 1
-}
-set setting [dict get $corners $corner]
-set header [ldd::bench::kit_header $pdk [dict get $setting process] [dict get $setting res] \
-    [dict get $setting cap] [dict get $setting temp] [dict get $setting vdd] [dict get $setting vld]]
-foreach netlist [lsort [glob [file join $root build xschem *.spice]]] {
-    lappend header ".include $netlist"
-}
-set folder [file join $root build sweep $corner]
-file delete -force $folder
-file mkdir $folder
-
-# short pattern: the end of prbs7 with its longest runs, then its first 40 bits
-set prbs [ldd::prbs::prbs7]
-set short [concat [lrange $prbs end-11 end] [lrange $prbs 0 43]]
-set short_lead 12
-set short_count 40
-set handle [open [file join $folder short.sp] w]
-puts -nonewline $handle [ldd::stimulus::data_sources $short $ldd::timing::start $ldd::timing::ui $ldd::timing::edge]
-close $handle
-
-# one ngspice run per delay code, stepping the amplitude code inside it
-proc start_job {dly} {
-    global root folder header short
-    set control [list "save IMONP"]
-    set stop [expr {$ldd::timing::start + ([llength $short] + 2) * $ldd::timing::ui}]
-    for {set pea 0} {$pea <= 8} {incr pea} {
-        # pea 8 stands for the pulse turned off
-        set off [expr {$pea == 8}]
-        lappend control "alterparam peacode=[expr {$off ? 0 : $pea}]" "alterparam pe_off=$off" "reset" \
-            "tran 0.5p $stop 0 2p" "wrdata die_${dly}_$pea.txt v(IMONP)" "destroy all"
+foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "sweep: $name is not set"
+        exit 1
     }
-    set codes [dict create modcode 31 dlycode $dly peacode 0 pe_off 0 force_en 0 force_val 0 rep_en 0]
-    set deck [file join $folder short_$dly.sp]
+}
+set corner $env(SIGNOFF_CORNER)
+set folder $env(SIGNOFF_DIR)
+set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+set jobs 8
+set checked 6
+set confirmed 3
+set dj_limit 30.0
+
+proc write_deck {name title codes stimulus control} {
+    global root folder header
+    set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts -nonewline $handle [ldd::bench::deck $root "short pattern, delay code $dly" $header $codes \
-        [file join $folder short.sp] $control]
+    puts -nonewline $handle [ldd::bench::deck $root $title $header $codes $stimulus $control]
     close $handle
     return $deck
 }
 
-set decks {}
-for {set dly 0} {$dly <= 7} {incr dly} {lappend decks [start_job $dly]}
-
-# a fixed number of parallel runs, each one thread
-proc run_all {decks jobs} {
-    global folder
-    set checked $decks
-    set running {}
-    set failures {}
-    while {[llength $decks] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $decks]} {
-            set decks [lassign $decks deck]
-            set script "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list [file rootname $deck].log] 2>&1; echo \$? > [list [file rootname $deck].status]"
-            exec sh -c $script &
-            lappend running $deck
-        }
-        after 2000
-        set still {}
-        foreach deck $running {
-            if {[file exists [file rootname $deck].status]} continue
-            lappend still $deck
-        }
-        set running $still
-    }
-    foreach deck [glob [file join $folder *.status]] {
-        set handle [open $deck r]
-        set code [string trim [read $handle]]
-        close $handle
-        if {$code ne "0"} {lappend failures $deck}
-    }
-    foreach deck $checked {
-        set handle [open [file rootname $deck].log r]
-        set text [read $handle]
-        close $handle
-        if {[catch {ldd::bench::check_log $deck $text} message]} {lappend failures $message}
-    }
-    return $failures
+proc codes {dly pea pe_off} {
+    return [dict create modcode 31 dlycode $dly peacode $pea pe_off $pe_off force_en 0 force_val 0 rep_en 0]
 }
 
-ldd::bench::spiceinit $folder
-set failures [run_all $decks $jobs]
-if {[llength $failures]} {
-    puts stderr "sweep: ngspice failed: $failures"
+proc run_or_exit {decks} {
+    global folder jobs
+    set failures [ldd::bench::run_all $folder $decks $jobs]
+    if {[llength $failures]} {
+        puts stderr "sweep: ngspice failed on [join [lmap deck $failures {file tail $deck}]]"
+        exit 1
+    }
+}
+
+proc number {value} {
+    expr {$value eq "" ? "" : [format %.4g $value]}
+}
+
+# one edge each way: the pulse off once, then every code
+set edge [file join $root benches stimulus edge.sp]
+set decks [list [write_deck ring_off "ring at $corner, pulse off" [codes 0 0 1] $edge [ldd::ring::control ring_off.txt]]]
+for {set dly 0} {$dly <= 7} {incr dly} {
+    for {set pea 1} {$pea <= 7} {incr pea} {
+        lappend decks [write_deck ring_${dly}_$pea "ring at $corner, codes $dly $pea" [codes $dly $pea 0] \
+            $edge [ldd::ring::control ring_${dly}_$pea.txt]]
+    }
+}
+run_or_exit $decks
+if {[catch {
+    set off [ldd::ring::figures [file join $folder ring_off.txt]]
+    set scores {}
+    for {set dly 0} {$dly <= 7} {incr dly} {
+        for {set pea 1} {$pea <= 7} {incr pea} {
+            set ring [ldd::ring::figures [file join $folder ring_${dly}_$pea.txt]]
+            lappend scores [list $dly $pea [dict get $ring overshoot] [dict get $ring d_lead_ps]]
+        }
+    }
+} message]} {
+    puts stderr "sweep: $message"
     exit 1
 }
+set scores [lsort -real -index 2 $scores]
 
-# score: jitter of the short pattern, errors excluded
-set scores {}
-for {set dly 0} {$dly <= 7} {incr dly} {
-    for {set pea 0} {$pea <= 8} {incr pea} {
-        set file [file join $folder die_${dly}_$pea.txt]
+# the lowest overshoots on the short pattern
+proc pattern_figures {pattern candidates lead count} {
+    global folder corner
+    set bits [expr {$pattern eq "prbs7"
+        ? [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail] : [ldd::prbs::short]}]
+    set decks {}
+    foreach candidate $candidates {
+        lassign $candidate dly pea
+        lappend decks [write_deck ${pattern}_${dly}_$pea "$pattern at $corner, codes $dly $pea" [codes $dly $pea 0] \
+            [file join $::root benches stimulus $pattern.sp] [ldd::bench::pattern_run $bits ${pattern}_${dly}_$pea.txt]]
+    }
+    run_or_exit $decks
+    set results {}
+    foreach candidate $candidates {
+        lassign $candidate dly pea
         if {[catch {
-            set figures [ldd::measure::pattern [ldd::measure::read_wave $file] $short \
-                $ldd::timing::start $ldd::timing::ui $short_lead $short_count]
+            set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder ${pattern}_${dly}_$pea.txt]] \
+                $bits $ldd::timing::start $ldd::timing::ui $lead $count]
         } message]} {
-            puts stderr "sweep: dly $dly pea $pea: $message"
+            puts stderr "sweep: $pattern with codes $dly $pea: $message"
             exit 1
         }
-        lappend scores [list $dly $pea [dict get $figures dj_ps] [dict get $figures bit_errors] \
+        lappend results [concat $candidate [dict get $figures dj_ps] [dict get $figures bit_errors] \
             [dict get $figures rise_ps] [dict get $figures fall_ps]]
     }
-}
-set candidates [lsort -real -index 2 [lsearch -all -inline -not -regexp $scores {^\d+ 8 }]]
-set candidates [lsearch -all -inline -regexp $candidates {^\S+ \S+ \S+ 0 }]
-if {![llength $candidates]} {
-    puts stderr "sweep: every pair makes bit errors"
-    exit 1
+    return $results
 }
 
-# confirm the best few with the whole prbs7 period
-set bits [ldd::prbs::framed $prbs $ldd::timing::lead $ldd::timing::trail]
-set decks {}
-foreach candidate [lrange $candidates 0 [expr {$confirmed - 1}]] {
-    lassign $candidate dly pea
-    set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
-    set deck [file join $folder prbs7_${dly}_$pea.sp]
-    set handle [open $deck w]
-    puts -nonewline $handle [ldd::bench::deck $root "prbs7, codes $dly $pea" $header $codes \
-        [file join $root benches stimulus prbs7.sp] [ldd::bench::pattern_run $bits prbs7_${dly}_$pea.txt]]
-    close $handle
-    lappend decks $deck
+proc passing {results} {
+    global dj_limit
+    lmap result $results {
+        lassign $result dly pea overshoot lead dj errors
+        expr {$errors == 0 && $dj ne "" && $dj <= $dj_limit ? $result : [continue]}
+    }
 }
-foreach status [glob -nocomplain [file join $folder *.status]] {file delete $status}
-set failures [run_all $decks $jobs]
-if {[llength $failures]} {
-    puts stderr "sweep: ngspice failed: $failures"
-    exit 1
-}
-set confirmations {}
-foreach candidate [lrange $candidates 0 [expr {$confirmed - 1}]] {
-    lassign $candidate dly pea
-    set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder prbs7_${dly}_$pea.txt]] \
-        $bits $ldd::timing::start $ldd::timing::ui $ldd::timing::lead $ldd::timing::period]
-    lappend confirmations [list $dly $pea [dict get $figures dj_ps] [dict get $figures bit_errors] \
-        [dict get $figures rise_ps] [dict get $figures fall_ps]]
-}
-set passing [lsearch -all -inline -regexp $confirmations {^\S+ \S+ \S+ 0 }]
-if {![llength $passing]} {
-    puts stderr "sweep: no confirmed pair is free of bit errors"
-    exit 1
-}
-lassign [lindex [lsort -real -index 2 $passing] 0] best_dly best_pea best_dj
 
-# record of the sweep
+set short [pattern_figures short [lrange $scores 0 [expr {$checked - 1}]] 12 40]
+set prbs7 [pattern_figures prbs7 [lrange [passing $short] 0 [expr {$confirmed - 1}]] \
+    $ldd::timing::lead $ldd::timing::period]
+set chosen [lindex [lsort -real -index 2 [passing $prbs7]] 0]
+
+# record, kept whether or not a pair was chosen
+set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+    append commit " with uncommitted changes"
+}
 set record [file join $root doc sweeps $corner.csv]
 file mkdir [file dirname $record]
 set handle [open $record w]
-puts $handle "# sweep at $corner by benches/sweep.tcl: short pattern (12 + 40 bits) for every pair, prbs7 for the best $confirmed; pea 8 is the pulse turned off"
-puts $handle "run,dly,pea,dj_ps,bit_errors,rise_ps,fall_ps"
-foreach row $scores {puts $handle "short,[join [lmap value $row {expr {$value eq "" ? "" : [format %.4g $value]}}] ,]"}
-foreach row $confirmations {puts $handle "prbs7,[join [lmap value $row {expr {$value eq "" ? "" : [format %.4g $value]}}] ,]"}
+puts $handle "# sweep at $corner on commit $commit, written by make sweep (benches/sweep.tcl): one edge each way for every code,"
+puts $handle "# the $checked lowest overshoots on the short pattern, the best $confirmed of those with prbs7; the pulse off is pea 0"
+puts $handle "run,dly,pea,overshoot_pct,d_lead_ps,dj_ps,bit_errors,rise_ps,fall_ps"
+puts $handle "ring,,0,[number [dict get $off overshoot]],,,,,"
+foreach row [lsort -integer -index 0 [lsort -integer -index 1 $scores]] {
+    puts $handle "ring,[join [lmap value $row {number $value}] ,],,,,"
+}
+foreach row $short {puts $handle "short,[join [lmap value $row {number $value}] ,]"}
+foreach row $prbs7 {puts $handle "prbs7,[join [lmap value $row {number $value}] ,]"}
 close $handle
 
-# the corner's row in the code table
+if {$chosen eq ""} {
+    puts stderr "sweep: no pair of codes at $corner keeps prbs7 free of errors with jitter under $dj_limit ps"
+    exit 1
+}
+lassign $chosen dly pea overshoot lead dj
+
+# the corner's row of the code table
 set table [file join $root benches pe_codes.csv]
 set handle [open $table r]
 set lines [split [string trimright [read $handle] \n] \n]
 close $handle
-set written {}
-foreach line $lines {
+set source [format "swept on %s; overshoot %.1f%% (pulse off %.1f%%), prbs7 dj %.1f ps" \
+    $commit $overshoot [dict get $off overshoot] $dj]
+set found 0
+set lines [lmap line $lines {
     if {[string match "$corner,*" $line]} {
-        set line "$corner,$best_dly,$best_pea,swept; prbs7 dj [format %.1f $best_dj] ps"
+        set found 1
+        set line "$corner,$dly,$pea,$source"
     }
-    lappend written $line
-}
+    set line
+}]
+if {!$found} {lappend lines "$corner,$dly,$pea,$source"}
 set handle [open $table w]
-puts $handle [join $written \n]
+puts $handle [join $lines \n]
 close $handle
-puts "sweep at $corner: dly $best_dly, pea $best_pea, prbs7 dj [format %.1f $best_dj] ps"
+
+puts "dly_code = $dly"
+puts "pea_code = $pea"
+puts [format "overshoot_pct = %.4g" $overshoot]
+puts [format "overshoot_off_pct = %.4g" [dict get $off overshoot]]
+puts [format "dj_ps = %.4g" $dj]

@@ -24,26 +24,6 @@ proc ldd::bench::pattern_run {bits file} {
     return [list "save IMONP" "tran 2p $stop 0 2p" "wrdata $file v(IMONP)"]
 }
 
-# the kit's model files for a corner, as signoff's header lists them
-proc ldd::bench::kit_header {pdk process res cap temp vdd vld} {
-    set combined [file join $pdk libs.tech combined]
-    set spread [dict create typical nom high high low low]
-    set res_spread [dict get $spread $res]
-    set cap_spread [dict get $spread $cap]
-    set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
-    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res_spread.spice \
-            continuous/parameters_cap_$cap_spread.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_${res}__cap_${cap}.spice rescap/res_${res}__cap_${cap}__lin.spice] {
-        lappend lines ".include [file join $combined $file]"
-    }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".param vld=$vld"
-    return $lines
-}
-
 # kit's own settings for the combined models, one thread
 proc ldd::bench::spiceinit {folder} {
     set handle [open [file join $folder .spiceinit] w]
@@ -105,4 +85,37 @@ proc ldd::bench::codes_for {table corner} {
         }
     }
     error "$table: no codes for corner $corner"
+}
+
+# runs decks in their folder, jobs at a time, each ngspice on one thread;
+# returns the decks whose run failed, or whose log reports a fault
+proc ldd::bench::run_all {folder decks jobs} {
+    spiceinit $folder
+    set waiting $decks
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $waiting]} {
+            set waiting [lassign $waiting deck]
+            set base [file rootname [file tail $deck]]
+            file delete [file join $folder $base.status]
+            exec sh -c "cd [list $folder] && ngspice -b [list [file tail $deck]] > [list $base.log] 2>&1; echo \$? > [list $base.status]" &
+            lappend running $base
+        }
+        after 1000
+        set running [lmap base $running {
+            expr {[file exists [file join $folder $base.status]] ? [continue] : $base}
+        }]
+    }
+    set failures {}
+    foreach deck $decks {
+        set base [file rootname [file tail $deck]]
+        set handle [open [file join $folder $base.status] r]
+        set code [string trim [read $handle]]
+        close $handle
+        set handle [open [file join $folder $base.log] r]
+        set text [read $handle]
+        close $handle
+        if {$code ne "0" || [catch {check_log $deck $text}]} {lappend failures $deck}
+    }
+    return $failures
 }

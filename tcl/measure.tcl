@@ -268,3 +268,76 @@ proc ldd::measure::settling {wave bits start ui from tolerance swing} {
     }
     return [expr {$settled - $from}]
 }
+
+# several columns from ngspice wrdata with wr_singlescale: time, then one
+# value per vector; returns one wave per vector
+proc ldd::measure::read_columns {path count} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set times {}
+    set columns [lrepeat $count {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != $count + 1} {
+            error "$path:$number: expected [expr {$count + 1}] columns: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "$path:$number: not a number: $field"
+            }
+        }
+        set time [lindex $line 0]
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "$path:$number: time runs backwards"
+        }
+        lappend times $time
+        for {set index 0} {$index < $count} {incr index} {
+            lset columns $index [concat [lindex $columns $index] [lindex $line $index+1]]
+        }
+    }
+    if {[llength $times] < 16} {
+        error "$path: only [llength $times] points"
+    }
+    return [lmap values $columns {list $times $values}]
+}
+
+# largest (kind max) or smallest (kind min) value between from and to, as
+# {value time}
+proc ldd::measure::extreme {wave from to kind} {
+    lassign $wave times values
+    set best ""
+    set best_time ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$best eq "" || ($kind eq "max" && $value > $best) || ($kind eq "min" && $value < $best)} {
+            set best $value
+            set best_time $time
+        }
+    }
+    if {$best eq ""} {
+        error "no points between $from and $to"
+    }
+    return [list $best $best_time]
+}
+
+# first crossing of level after from in direction 1 (rising) or -1 (falling)
+proc ldd::measure::first_crossing {wave level from direction} {
+    foreach crossing [crossings $wave $level $from] {
+        lassign $crossing time sense
+        if {$sense == $direction} {return $time}
+    }
+    error "no [expr {$direction > 0 ? {rising} : {falling}}] crossing of $level after $from"
+}
+
+# difference of two waves on the same time points (a differential pair)
+proc ldd::measure::difference {positive negative} {
+    lassign $positive times values
+    return [list $times [lmap a $values b [lindex $negative 1] {expr {$a - $b}}]]
+}
