@@ -62,7 +62,7 @@ proc ldd::measure::crossings {wave level {from -1e99} {to 1e99}} {
     foreach time [lrange $times 1 end] value [lrange $values 1 end] {
         set offset [expr {$value - $level}]
         if {($previous < 0 && $offset >= 0) || ($previous >= 0 && $offset < 0)} {
-            set crossing [expr {$previous_time + ($time - $previous_time) * (-$previous) / ($offset - $previous)}]
+            set crossing [expr {$previous_time + double($time - $previous_time) * (-$previous) / ($offset - $previous)}]
             if {$crossing >= $from && $crossing <= $to} {
                 lappend result [list $crossing [expr {$offset >= 0 ? 1 : -1}]]
             }
