@@ -94,7 +94,7 @@ proc pattern_figures {pattern candidates lead count} {
             puts stderr "sweep: $pattern with codes $dly $pea: $message"
             exit 1
         }
-        lappend results [concat $candidate [dict get $figures dj_ps] [dict get $figures bit_errors] \
+        lappend results [concat [lrange $candidate 0 3] [dict get $figures dj_ps] [dict get $figures bit_errors] \
             [dict get $figures rise_ps] [dict get $figures fall_ps]]
     }
     return $results
