@@ -1,10 +1,18 @@
-* ldd_core: output switch, pulse stage and couplers (the drawn core)
+* ldd_core: output switch, pulse stage, couplers and snubbers (the drawn core)
 
 .subckt ldd_core VDD VSS VLD GP GN TAIL DP DN DDP DDN PEA0 PEA1 PEA2 PE_OFF VBN OUTP OUTN VCAS
 xswitch VDD VSS VLD GP GN TAIL OUTP OUTN VCAS ldd_switch
 xpulse VDD VSS VBN DP DN DDP DDN PEA0 PEA1 PEA2 PE_OFF P PN ldd_pulse
 
-* couplers, top plate on the output, 1.5 pF each
-xcouplerp OUTP P sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
-xcouplern OUTN PN sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+* couplers, 2.5 pF each, top plate on the output
+xcouplerp OUTP P sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xcouplern OUTN PN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+
+* snubbers, 120 ohm and 2.5 pF to VDD
+* A 50 ohm snubber slowed the laser's falling edge by more than it damped the
+* ring, so the resistor is larger than the loop impedance.
+xsnubcp OUTP SNUBP sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xsnubrp SNUBP VDD sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
+xsnubcn OUTN SNUBN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xsnubrn SNUBN VDD sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
 .ends ldd_core

@@ -19,22 +19,22 @@ C {devices/opin.sym} -400 -380 0 0 {name=p12 lab=P}
 C {devices/opin.sym} -400 -360 0 0 {name=p13 lab=PN}
 C {sky130_fd_pr/res_generic_po.sym} 0 -600 0 0 {name=R1
 W=10
-L=10.4
+L=20.8
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 lab=P}
-T {50 ohm, near the loop Z0 for the snubber} 30 -620 0 0 0.2 0.2 {}
+T {100 ohm pulse load, so two thirds of the pulse current reaches the coupler} 30 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -600 0 0 {name=R2
 W=10
-L=10.4
+L=20.8
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l4 lab=PN}
-T {P rings up to 0.45 V over VDD through the coupler, so the thin pairs hang under thick cascodes} 0 -520 0 0 0.2 0.2 {}
+T {P rings up to 0.55 V over VDD through the coupler, so the thin pairs hang under thick cascodes} 0 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -420 0 0 {name=M1
 W=400
 L=0.5
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 320 -450 0 0 {name=l9 lab=PN}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 320 -390 0 0 {name=l11 lab=XN}
 C {devices/lab_pin.sym} 320 -420 0 0 {name=l12 lab=VSS}
-T {crossed pairs: equal sides while D and DD agree} 0 -330 0 0 0.2 0.2 {}
+T {crossed pairs: equal sides while D and DD agree; D high with DD low lifts P, against the rising laser current} 0 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M3
 W=60
 L=0.15
@@ -87,7 +87,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -280 0 0 {name=l13 lab=XP}
+C {devices/lab_pin.sym} 20 -280 0 0 {name=l13 lab=XN}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l14 lab=DP}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l15 lab=TA}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l16 lab=VSS}
@@ -106,7 +106,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -280 0 0 {name=l17 lab=XN}
+C {devices/lab_pin.sym} 320 -280 0 0 {name=l17 lab=XP}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l18 lab=DN}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l19 lab=TA}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l20 lab=VSS}
@@ -124,7 +124,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -280 0 0 {name=l21 lab=XN}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l21 lab=XP}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l22 lab=DDP}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l23 lab=TB}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l24 lab=VSS}
@@ -142,13 +142,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -280 0 0 {name=l25 lab=XP}
+C {devices/lab_pin.sym} 920 -280 0 0 {name=l25 lab=XN}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l26 lab=DDN}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l27 lab=TB}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l28 lab=VSS}
-T {tails 8/7 mA per PEA step, half in each pair, 4 um per 100 uA} 0 -130 0 0 0.2 0.2 {}
+T {tails 8/7 mA per PEA step, half in each pair; 4.44 um per 100 uA, because the tails sit at a lower drain voltage than the VBN diode} 0 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M7
-W=22.86
+W=25.4
 L=0.5
 nf=4
 mult=1
@@ -165,9 +165,9 @@ C {devices/lab_pin.sym} 20 -80 0 0 {name=l29 lab=TA}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l30 lab=G0}
 C {devices/lab_pin.sym} 20 -20 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l32 lab=VSS}
-T {572 uA} 60 -70 0 0 0.2 0.2 {}
+T {571 uA} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=M8
-W=22.86
+W=25.4
 L=0.5
 nf=4
 mult=1
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 980 -50 0 0 {name=l34 lab=G0}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -50 0 0 {name=M9
-W=45.72
+W=50.8
 L=0.5
 nf=8
 mult=1
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 320 -20 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 320 -50 0 0 {name=l40 lab=VSS}
 T {1143 uA} 360 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -50 0 0 {name=M10
-W=45.72
+W=50.8
 L=0.5
 nf=8
 mult=1
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1280 -50 0 0 {name=l42 lab=G1}
 C {devices/lab_pin.sym} 1320 -20 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1320 -50 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=M11
-W=91.44
+W=101.6
 L=0.5
 nf=16
 mult=1
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 620 -20 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l48 lab=VSS}
 T {2286 uA} 660 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=M12
-W=91.44
+W=101.6
 L=0.5
 nf=16
 mult=1

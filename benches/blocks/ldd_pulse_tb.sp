@@ -35,18 +35,18 @@ rp1 c1 pea1 1k
 rp2 c2 pea2 1k
 roff c3 pe_off 1k
 
-* pulse stage into 1.5 pF couplers, 0.9 pF and 40 ohm at each output
+* pulse stage into 2.5 pF couplers, 0.9 pF and 40 ohm at each output
 xdut vddp 0 vbn dp dn ddp ddn pea0 pea1 pea2 pe_off p pn ldd_pulse
-xcp outp p sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
-xcn outn pn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcp outp p sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xcn outn pn sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
 coutp outp 0 0.9p
 coutn outn 0 0.9p
 routp outp vac 40
 routn outn vac 40
 vac vac 0 1.5
 
-* stress copy: a second stage on copies of D and DD, its couplers on the
-* bench lasers with an ideal 31 mA switch current
+* stress copy: a second stage on copies of D and DD, its couplers and the
+* snubbers on the bench lasers with an ideal 31 mA switch current
 bdp dp2s 0 v=v(dp)
 bdn dn2s 0 v=v(dn)
 bddp ddp2s 0 v=v(ddp)
@@ -56,8 +56,12 @@ rdn dn2s dn2 533
 rddp ddp2s ddp2 533
 rddn ddn2s ddn2 533
 xstress vdda 0 vbn dp2 dn2 ddp2 ddn2 pea0 pea1 pea2 pe_off p2 pn2 ldd_pulse
-xcp2 padp p2 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
-xcn2 padn pn2 sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 m=1
+xcp2 padp p2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xcn2 padn pn2 sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xsnubcp padp snubp sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xsnubrp snubp vdda sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
+xsnubcn padn snubn sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
+xsnubrn snubn vdda sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
 xlaserp vld padp imonp ldd_laser
 xlasern vld padn imonn ldd_laser
 iswp padp 0 pwl(0 0 1.05n 0 1.15n 31m 3.05n 31m 3.15n 0 5n 0)
@@ -81,16 +85,16 @@ foreach run 7 3 -1
   let v = v(p) - v(pn)
   meas tran base avg v from=0.6n to=0.95n
   meas tran settled avg v from=2.6n to=2.95n
-  meas tran vmin min v from=1n to=2.5n
-  meas tran vmax max v from=3n to=4.5n
-  let arise = base - vmin
-  let afall = vmax - base
-  let hrise = base - arise/2
-  let hfall = base + afall/2
-  meas tran r1 when v=hrise fall=1 from=1n
-  meas tran r2 when v=hrise rise=1 from=1n
-  meas tran f1 when v=hfall rise=1 from=3n
-  meas tran f2 when v=hfall fall=1 from=3n
+  meas tran vmax max v from=1n to=2.5n
+  meas tran vmin min v from=3n to=4.5n
+  let arise = vmax - base
+  let afall = base - vmin
+  let hrise = base + arise/2
+  let hfall = base - afall/2
+  meas tran r1 when v=hrise rise=1 from=1n
+  meas tran r2 when v=hrise fall=1 from=1n
+  meas tran f1 when v=hfall fall=1 from=3n
+  meas tran f2 when v=hfall rise=1 from=3n
   let wrise = (r2 - r1)*1e12
   let wfall = (f2 - f1)*1e12
   meas tran isup avg vddp#branch from=0.5n to=5n
@@ -135,19 +139,19 @@ foreach run 7 3 -1
   if term > thin_max
     let thin_max = term
   end
-  let term = vecmax(abs(xp - v(dp2)))
+  let term = vecmax(abs(xn - v(dp2)))
   if term > thin_max
     let thin_max = term
   end
-  let term = vecmax(abs(xn - v(dn2)))
+  let term = vecmax(abs(xp - v(dn2)))
   if term > thin_max
     let thin_max = term
   end
-  let term = vecmax(abs(xn - v(ddp2)))
+  let term = vecmax(abs(xp - v(ddp2)))
   if term > thin_max
     let thin_max = term
   end
-  let term = vecmax(abs(xp - v(ddn2)))
+  let term = vecmax(abs(xn - v(ddn2)))
   if term > thin_max
     let thin_max = term
   end
