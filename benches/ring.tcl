@@ -121,10 +121,10 @@ if {[catch {
         dict set results $run overshoot [expr {max($over_rise, $over_fall)}]
         dict set results $run pad_min [lindex [extreme $pad $rise_at $fall_at min] 0]
 
-        # D's lead on the laser current's mid-level crossing, rising edge
+        # D's crossing against the laser current's mid-level crossing, rising edge
         set laser_time [first_crossing $imon [expr {($low + $high) / 2.0}] $rise_at 1]
         set d [list [lindex $dp 0] [lmap a [lindex $dp 1] b [lindex $dn 1] {expr {$a - $b}}]]
-        dict set results $run d_lead [expr {1e12 * ([first_crossing $d 0 $rise_at 1] - $laser_time)}]
+        dict set results $run d_start [expr {1e12 * ([first_crossing $d 0 $rise_at 1] - $laser_time)}]
 
         # channel-current sag through the pad's dip
         set settled [ldd::measure::value_at $cascode $settled_at]
@@ -144,9 +144,9 @@ if {[catch {
             }
         }
         dict set results $run stress $stress
-        puts [format "%s: pe_off %d pea %d, overshoot rise %.2f fall %.2f %%, pad minimum %.3f V, D lead %.1f ps, sag %.2f %%, pairs %.3f V" \
+        puts [format "%s: pe_off %d pea %d, overshoot rise %.2f fall %.2f %%, pad minimum %.3f V, D at %.1f ps, sag %.2f %%, pairs %.3f V" \
             $run $pe_off $code $over_rise $over_fall [dict get $results $run pad_min] \
-            [dict get $results $run d_lead] [dict get $results $run sag] $stress]
+            [dict get $results $run d_start] [dict get $results $run sag] $stress]
     }
 } message]} {
     puts stderr "ring: $message"
@@ -173,6 +173,6 @@ puts [format "pulse_gain_pct = %.4g" [expr {[dict get $off overshoot] - [dict ge
 puts [format "pad_min_v = %.4g" $pad_min]
 puts [format "pulse_thin_max_v = %.4g" $stress]
 puts [format "sag_pct = %.4g" $sag]
-puts [format "d_lead_ps = %.4g" [dict get $on d_lead]]
+puts [format "d_start_ps = %.4g" [dict get $on d_start]]
 puts "dly_code = $dly"
 puts "pea_code = $pea"

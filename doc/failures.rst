@@ -166,6 +166,89 @@ Pulse too weak to move the ring
    larger coupler moved it (2 pF gave 32%, 2.6 pF gave 28% at tt). The
    overshoot row stays open.
 
+Pulse stage, couplers and snubbers
+----------------------------------
+
+The figures below come from single edges at MOD 31, with the pulse stage at
+4 mA per pair into 100 ohm, 2.5 pF couplers and 120 ohm, 2.5 pF snubbers
+unless an entry says otherwise.
+
+Pulse aided the edge
+   In the first cut, D high with DD low pulled P down, so on a rising laser
+   current the coupler drew charge from the pad and sped the edge. The D pair
+   now steers into XN and the DD pair into XP. The start of the pulse lifts P
+   on a rising laser current and lowers it on a falling one, against the
+   overshoot on both outputs.
+
+Pulse current lost in the snubber
+   The first cut's 50 ohm loads were both the snubber and the pulse load, and
+   about half of the pulse current went into them. The loads are now 100 ohm
+   and each output has its own series-RC snubber to VDD.
+
+Pulse tails 10% low
+   At 4 um per 100 uA the tails gave 3.6 mA per pair, because they sit at a
+   lower drain voltage than the VBN diode. At 4.44 um per 100 uA they give
+   4.0 mA per pair, and the stage draws 8.05 mA at PEA 7 (tt).
+
+50 ohm snubber slowed the falling edge
+   With 1.5 pF couplers and the pulse off at tt, a 50 ohm snubber with 1.5 pF
+   left 28.7% overshoot and a 90.7 ps fall, and with 2.5 pF 21.2% and 99.2 ps.
+   With 2.5 pF couplers, 120 ohm with 2.5 pF leaves 23.1% and an 85.9 ps fall,
+   because the larger resistor loads the edge less while it still damps the
+   hump. 120 ohm with 1.5 pF and 150 ohm with 2.5 pF gave a worse balance of
+   overshoot and fall, so the snubber is 120 ohm and 2.5 pF.
+
+Pulse started too early (open)
+   The committed delay line crosses D 114 to 148 ps ahead of the laser
+   current's mid-level crossing, before the switch current's own crossing, so
+   PEA 7 takes only 1.2 to 2.7 points off. With D and DD taken from a chain of
+   fixed cells (DD 150 to 250 ps after D), the overshoot is lowest with D
+   crossing 30 ps ahead of the laser crossing at tt and ss_hot and at it at
+   ff_cold, as the table shows (rising edge, MOD 31; a negative start is
+   ahead of the laser crossing). A start near the laser crossing keeps the tt
+   fall under 90 ps, so the delay line must centre its range between 30 ps
+   ahead of the laser crossing and the crossing itself.
+
+   ======= ======== === ========= ========= =======
+   corner  start    PEA overshoot PE_OFF    fall
+   ======= ======== === ========= ========= =======
+   tt      -64 ps   7   18.4%     23.1%     96.4 ps
+   tt      -30 ps   7   17.1%     23.1%     93.2 ps
+   tt      -31 ps   5   18.3%     23.1%     91.2 ps
+   tt      -31 ps   3   20.2%     23.1%     88.8 ps
+   tt      +3 ps    7   18.1%     23.1%     89.2 ps
+   tt      +36 ps   7   19.4%     23.1%     86.7 ps
+   ss_hot  -71 ps   7   12.4%     16.8%     98.9 ps
+   ss_hot  -29 ps   7   12.7%     16.8%     96.4 ps
+   ss_hot  -29 ps   5   13.3%     16.8%     95.1 ps
+   ss_hot  +13 ps   7   13.3%     16.8%     93.5 ps
+   ss_cold -21 ps   7   16.2%     19.7%     94.4 ps
+   ss_cold +18 ps   7   16.8%     19.7%     92.1 ps
+   ff_cold -24 ps   7   14.4%     19.0%     99.6 ps
+   ff_cold +1 ps    7   14.1%     19.0%     96.7 ps
+   ff_cold 0 ps     5   15.0%     19.0%     95.4 ps
+   ff_cold +26 ps   7   14.5%     19.0%     94.3 ps
+   ff_hot  -27 ps   7   13.1%     17.3%     118.5 ps
+   ff_hot  +4 ps    7   13.6%     17.3%     115.2 ps
+   ======= ======== === ========= ========= =======
+
+Falling edge over 90 ps (open)
+   The snubber shows the switch current's slow end: at ff_hot the cascode's
+   channel current falls from 8 to 1 mA over 250 ps as its source node
+   charges. Without the snubber the ring carried the laser current through
+   the 20% level early. PRBS7 gives a 91.5 ps fall at tt and 109.8 ps at
+   ff_hot with the committed delay line, and a lighter snubber only trades
+   overshoot for fall (150 ohm gave 85.3 ps and 20.0% at tt). The switch's
+   turn-off has to be faster.
+
+Pulse gain under 5 points at the slow and cold corners (open)
+   At 4 mA per pair into 100 ohm and 2.5 pF, the pulse takes about a quarter
+   of the overshoot off at its best start, which is under 5 points wherever
+   the snubber alone leaves less than 20% (3.5 to 4.9 points at ss_hot,
+   ss_cold, ff_cold and ff_hot). A 120 ohm pulse load, 100 um pairs or a
+   longer window moved the overshoot by under 0.5 points. More gain needs
+   more pulse current than the 8.5 mA budget allows.
+
 Benches and measurement
 -----------------------
 
