@@ -201,7 +201,8 @@ Pulse tails 10% low
 Pulse started too early (open)
    The committed delay line crosses D 114 to 148 ps ahead of the laser
    current's mid-level crossing, before the switch current's own crossing, so
-   PEA 7 takes only 1.2 to 2.7 points off. With D and DD taken from a chain of
+   PEA 7 takes only 1.2 to 2.7 points off at DLY 4. DLY moves only DD there,
+   and DLY 7 gives 18.5% at tt but a 95.2 ps fall. With D and DD taken from a chain of
    fixed cells (DD 150 to 250 ps after D), the overshoot is lowest with D
    crossing 30 ps ahead of the laser crossing at tt and ss_hot and at it at
    ff_cold, as the table shows (rising edge, MOD 31; a negative start is
