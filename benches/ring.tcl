@@ -130,7 +130,7 @@ if {[catch {
         set settled [ldd::measure::value_at $cascode $settled_at]
         set reached [first_crossing $cascode $settled $rise_at 1]
         set dip [lindex [extreme $cascode $reached [expr {$rise_at + $ring_span}] min] 0]
-        dict set results $run sag [expr {100.0 * ($settled - $dip) / $settled}]
+        dict set results $run sag [expr {max(0.0, 100.0 * ($settled - $dip) / $settled)}]
 
         # largest voltage between two terminals of a pair device
         set stress 0
