@@ -237,8 +237,9 @@ Falling edge over 90 ps (open)
    The snubber shows the switch current's slow end: at ff_hot the cascode's
    channel current falls from 8 to 1 mA over 250 ps as its source node
    charges. Without the snubber the ring carried the laser current through
-   the 20% level early. PRBS7 gives a 91.5 ps fall at tt and 109.8 ps at
-   ff_hot with the committed delay line, and a lighter snubber only trades
+   the 20% level early. With the committed delay line PRBS7 gives falls of
+   91.5 ps at tt to 109.8 ps at ff_hot and a 90.4 ps rise at ff_cold, while
+   its jitter fell to 4 to 19 ps. A lighter snubber only trades
    overshoot for fall (150 ohm gave 85.3 ps and 20.0% at tt). The switch's
    turn-off has to be faster.
 
