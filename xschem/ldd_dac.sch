@@ -53,26 +53,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -730 0 0 {name=p18 lab=IREF}
 C {devices/lab_pin.sym} 20 -670 0 0 {name=p19 lab=XSW}
-C {devices/lab_pin.sym} -20 -700 0 0 {name=p20 lab=VSW}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=p20 lab=VHI}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=p21 lab=VSS}
-T {main switch replica, 1.5 um matches it at tt} 60 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -460 0 0 {name=RSWTOP
-L=16
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 -490 0 0 {name=p22 lab=VDD}
-C {devices/lab_pin.sym} 0 -430 0 0 {name=p23 lab=VSW}
-C {devices/lab_pin.sym} -20 -460 0 0 {name=p24 lab=VSS}
-T {switch gate level, VDD less 9%} 40 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -360 0 0 {name=RSWBOT
-L=164
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 -390 0 0 {name=p25 lab=VSW}
-C {devices/lab_pin.sym} 0 -330 0 0 {name=p26 lab=VSS}
-C {devices/lab_pin.sym} -20 -360 0 0 {name=p27 lab=VSS}
+T {main switch replica on the on level, 1.5 um matches it at tt} 60 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -700 0 0 {name=RISO
 W=1
 L=4
@@ -102,6 +85,7 @@ C {devices/lab_pin.sym} 280 -560 0 0 {name=p32 lab=VBD}
 C {devices/lab_pin.sym} 320 -560 0 0 {name=p33 lab=VSS}
 T {290 pF against drain steps through the bits' Cgd} 360 -580 0 0 0.2 0.2 {}
 T {VBN branch} 700 -760 0 0 0.2 0.2 {}
+T {32 um so the diode leaves the copy saturated at 1.62 V and -40 C} 700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MCOPY
 W=24
 L=1.2
@@ -149,9 +133,9 @@ C {devices/lab_pin.sym} 720 -230 0 0 {name=p46 lab=VSS}
 C {devices/lab_pin.sym} 680 -260 0 0 {name=p47 lab=VBNREF}
 C {devices/lab_pin.sym} 720 -260 0 0 {name=p48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -720 0 0 {name=MPDIODE
-W=8
+W=32
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,9 +151,9 @@ C {devices/lab_pin.sym} 720 -690 0 0 {name=p50 lab=PDIODE}
 C {devices/lab_pin.sym} 680 -720 0 0 {name=p51 lab=PDIODE}
 C {devices/lab_pin.sym} 720 -720 0 0 {name=p52 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -720 0 0 {name=MPMIRROR
-W=8
+W=32
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -675,7 +659,7 @@ C {devices/lab_pin.sym} -280 -620 0 0 {name=p402 lab=XREF}
 C {devices/lab_pin.sym} -320 -650 0 0 {name=p403 lab=VDD}
 C {devices/lab_pin.sym} -280 -650 0 0 {name=p404 lab=VSS}
 T {steering switch replica} -560 -700 0 0 0.2 0.2 {}
-T {bits, gates held on VBD, drains steered to TAIL or VDD} 0 440 0 0 0.2 0.2 {}
+T {bits, gates held on VBD, drains switched onto TAIL} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MST0
 W=25
 L=0.15
@@ -694,26 +678,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=p405 lab=TAIL}
 C {devices/lab_pin.sym} 20 630 0 0 {name=p406 lab=BD0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p407 lab=MODE0}
 C {devices/lab_pin.sym} 20 600 0 0 {name=p408 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MDUMP0
-W=8
-L=0.15
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 690 0 0 {name=p409 lab=VDD}
-C {devices/lab_pin.sym} 20 750 0 0 {name=p410 lab=BD0}
-C {devices/lab_pin.sym} -20 720 0 0 {name=p411 lab=MODB0}
-C {devices/lab_pin.sym} 20 720 0 0 {name=p412 lab=VSS}
 T {to tail, 25 um per mA, 60 mV at 16 mA} 60 580 0 0 0.2 0.2 {}
-T {dump into VDD, 8 um per mA holds BD within 0.2 V of its on level} 60 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MBIT0
 W=240
 L=1.2
@@ -751,24 +716,6 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=p417 lab=TAIL}
 C {devices/lab_pin.sym} 420 630 0 0 {name=p418 lab=BD1}
 C {devices/lab_pin.sym} 380 600 0 0 {name=p419 lab=MODE1}
 C {devices/lab_pin.sym} 420 600 0 0 {name=p420 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MDUMP1
-W=16
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 690 0 0 {name=p421 lab=VDD}
-C {devices/lab_pin.sym} 420 750 0 0 {name=p422 lab=BD1}
-C {devices/lab_pin.sym} 380 720 0 0 {name=p423 lab=MODB1}
-C {devices/lab_pin.sym} 420 720 0 0 {name=p424 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 980 0 0 {name=MBIT1
 W=480
 L=1.2
@@ -806,24 +753,6 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=p429 lab=TAIL}
 C {devices/lab_pin.sym} 820 630 0 0 {name=p430 lab=BD2}
 C {devices/lab_pin.sym} 780 600 0 0 {name=p431 lab=MODE2}
 C {devices/lab_pin.sym} 820 600 0 0 {name=p432 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=MDUMP2
-W=32
-L=0.15
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 690 0 0 {name=p433 lab=VDD}
-C {devices/lab_pin.sym} 820 750 0 0 {name=p434 lab=BD2}
-C {devices/lab_pin.sym} 780 720 0 0 {name=p435 lab=MODB2}
-C {devices/lab_pin.sym} 820 720 0 0 {name=p436 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 980 0 0 {name=MBIT2
 W=960
 L=1.2
@@ -861,24 +790,6 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=p441 lab=TAIL}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=p442 lab=BD3}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=p443 lab=MODE3}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=p444 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 720 0 0 {name=MDUMP3
-W=64
-L=0.15
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 690 0 0 {name=p445 lab=VDD}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=p446 lab=BD3}
-C {devices/lab_pin.sym} 1180 720 0 0 {name=p447 lab=MODB3}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=p448 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 980 0 0 {name=MBIT3A
 W=960
 L=1.2
@@ -934,24 +845,6 @@ C {devices/lab_pin.sym} 1620 570 0 0 {name=p457 lab=TAIL}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=p458 lab=BD4}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=p459 lab=MODE4}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=p460 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MDUMP4
-W=128
-L=0.15
-nf=32
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 690 0 0 {name=p461 lab=VDD}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=p462 lab=BD4}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=p463 lab=MODB4}
-C {devices/lab_pin.sym} 1620 720 0 0 {name=p464 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 980 0 0 {name=MBIT4A
 W=960
 L=1.2
@@ -1099,24 +992,6 @@ C {devices/lab_pin.sym} 2120 570 0 0 {name=p493 lab=RTAIL}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=p494 lab=RBD0}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=p495 lab=MODE0}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=p496 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MRDUMP0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 690 0 0 {name=p497 lab=VDD}
-C {devices/lab_pin.sym} 2120 750 0 0 {name=p498 lab=RBD0}
-C {devices/lab_pin.sym} 2080 720 0 0 {name=p499 lab=MODB0}
-C {devices/lab_pin.sym} 2120 720 0 0 {name=p500 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 980 0 0 {name=MRBIT0
 W=2.4
 L=1.2
@@ -1155,24 +1030,6 @@ C {devices/lab_pin.sym} 2520 570 0 0 {name=p505 lab=RTAIL}
 C {devices/lab_pin.sym} 2520 630 0 0 {name=p506 lab=RBD1}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=p507 lab=MODE1}
 C {devices/lab_pin.sym} 2520 600 0 0 {name=p508 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 720 0 0 {name=MRDUMP1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 690 0 0 {name=p509 lab=VDD}
-C {devices/lab_pin.sym} 2520 750 0 0 {name=p510 lab=RBD1}
-C {devices/lab_pin.sym} 2480 720 0 0 {name=p511 lab=MODB1}
-C {devices/lab_pin.sym} 2520 720 0 0 {name=p512 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 980 0 0 {name=MRBIT1
 W=4.8
 L=1.2
@@ -1209,24 +1066,6 @@ C {devices/lab_pin.sym} 2920 570 0 0 {name=p517 lab=RTAIL}
 C {devices/lab_pin.sym} 2920 630 0 0 {name=p518 lab=RBD2}
 C {devices/lab_pin.sym} 2880 600 0 0 {name=p519 lab=MODE2}
 C {devices/lab_pin.sym} 2920 600 0 0 {name=p520 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 720 0 0 {name=MRDUMP2
-W=0.64
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 690 0 0 {name=p521 lab=VDD}
-C {devices/lab_pin.sym} 2920 750 0 0 {name=p522 lab=RBD2}
-C {devices/lab_pin.sym} 2880 720 0 0 {name=p523 lab=MODB2}
-C {devices/lab_pin.sym} 2920 720 0 0 {name=p524 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 980 0 0 {name=MRBIT2
 W=9.6
 L=1.2
@@ -1263,24 +1102,6 @@ C {devices/lab_pin.sym} 3320 570 0 0 {name=p529 lab=RTAIL}
 C {devices/lab_pin.sym} 3320 630 0 0 {name=p530 lab=RBD3}
 C {devices/lab_pin.sym} 3280 600 0 0 {name=p531 lab=MODE3}
 C {devices/lab_pin.sym} 3320 600 0 0 {name=p532 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 720 0 0 {name=MRDUMP3
-W=1.28
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3320 690 0 0 {name=p533 lab=VDD}
-C {devices/lab_pin.sym} 3320 750 0 0 {name=p534 lab=RBD3}
-C {devices/lab_pin.sym} 3280 720 0 0 {name=p535 lab=MODB3}
-C {devices/lab_pin.sym} 3320 720 0 0 {name=p536 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 980 0 0 {name=MRBIT3
 W=19.2
 L=1.2
@@ -1317,24 +1138,6 @@ C {devices/lab_pin.sym} 3720 570 0 0 {name=p541 lab=RTAIL}
 C {devices/lab_pin.sym} 3720 630 0 0 {name=p542 lab=RBD4}
 C {devices/lab_pin.sym} 3680 600 0 0 {name=p543 lab=MODE4}
 C {devices/lab_pin.sym} 3720 600 0 0 {name=p544 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 720 0 0 {name=MRDUMP4
-W=2.56
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3720 690 0 0 {name=p545 lab=VDD}
-C {devices/lab_pin.sym} 3720 750 0 0 {name=p546 lab=RBD4}
-C {devices/lab_pin.sym} 3680 720 0 0 {name=p547 lab=MODB4}
-C {devices/lab_pin.sym} 3720 720 0 0 {name=p548 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 980 0 0 {name=MRBIT4
 W=38.4
 L=1.2
@@ -1370,7 +1173,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=p553 lab=RDRAIN}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=p554 lab=RTAIL}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=p555 lab=VSW}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=p555 lab=VHI}
 C {devices/lab_pin.sym} 2120 1200 0 0 {name=p556 lab=VSS}
 T {switch at 1/100} 2160 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1320 0 0 {name=MRCAS
@@ -1392,3 +1195,28 @@ C {devices/lab_pin.sym} 2120 1350 0 0 {name=p558 lab=RDRAIN}
 C {devices/lab_pin.sym} 2080 1320 0 0 {name=p559 lab=VCAS}
 C {devices/lab_pin.sym} 2120 1320 0 0 {name=p560 lab=VSS}
 T {cascode at 1/100} 2160 1300 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -340 0 0 {name=p900 lab=VHI}
+C {devices/capa.sym} 2400 -700 0 0 {name=CWTAIL
+m=1
+value=40f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2400 -730 0 0 {name=l9001 lab=TAIL}
+C {devices/lab_pin.sym} 2400 -670 0 0 {name=l9002 lab=VSS}
+T {wire estimate} 2420 -760 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 -700 0 0 {name=CWVBN
+m=1
+value=60f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 -730 0 0 {name=l9003 lab=VBN}
+C {devices/lab_pin.sym} 2600 -670 0 0 {name=l9004 lab=VSS}
+T {wire estimate} 2620 -760 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 -700 0 0 {name=CWVBD
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2800 -730 0 0 {name=l9005 lab=VBD}
+C {devices/lab_pin.sym} 2800 -670 0 0 {name=l9006 lab=VSS}
+T {wire estimate} 2820 -760 0 0 0.2 0.2 {}

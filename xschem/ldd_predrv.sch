@@ -311,15 +311,6 @@ C {devices/lab_pin.sym} 1120 -70 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l75 lab=VSS}
 T {tail 2.5 mA, 25 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 1900 -700 0 0 {name=R3CM
-W=12
-L=4.92
-model=res_generic_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1900 -730 0 0 {name=l76 lab=VDD}
-C {devices/lab_pin.sym} 1900 -670 0 0 {name=l77 lab=LOAD3}
-T {common-mode drop 0.16 V at 8 mA} 1920 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
 L=10.76
@@ -429,3 +420,176 @@ C {devices/lab_pin.sym} 1420 -70 0 0 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l101 lab=VSS}
 T {duty-cycle offset, 0.55 mA from S2N} 1440 -160 0 0 0.2 0.2 {}
 T {Without it ones come out 30 to 50 ps short at the laser, most of that from the switch pair itself. The offset lengthens them again.} 1440 -60 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p900 lab=VLD}
+C {devices/opin.sym} -400 -360 0 0 {name=p901 lab=VHI}
+T {high level of stage 3, one switch Vgs above 0.4 V} 1700 -1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1900 -700 0 0 {name=MF
+W=1600
+L=0.9
+nf=160
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -730 0 0 {name=l9001 lab=VDD}
+C {devices/lab_pin.sym} 1880 -700 0 0 {name=l9002 lab=VG}
+C {devices/lab_pin.sym} 1920 -670 0 0 {name=l9003 lab=LOAD3}
+C {devices/lab_pin.sym} 1920 -700 0 0 {name=l9004 lab=VSS}
+T {native follower, 5 uA/um as its replica} 1940 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 -1100 0 0 {name=MFR
+W=20
+L=0.9
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -1130 0 0 {name=l9005 lab=VG}
+C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l9006 lab=VG}
+C {devices/lab_pin.sym} 2420 -1070 0 0 {name=l9007 lab=VHI}
+C {devices/lab_pin.sym} 2420 -1100 0 0 {name=l9008 lab=VSS}
+T {follower replica at 1/80} 2440 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -1000 0 0 {name=RX
+L=6.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2200 -1030 0 0 {name=l9009 lab=VHI}
+C {devices/lab_pin.sym} 2200 -970 0 0 {name=l9010 lab=DSR}
+C {devices/lab_pin.sym} 2180 -1000 0 0 {name=l9011 lab=VSS}
+T {drops the replica drain to the switch drain level, DIBL counts} 2220 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -900 0 0 {name=MSR
+W=1.3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -930 0 0 {name=l9012 lab=DSR}
+C {devices/lab_pin.sym} 2380 -900 0 0 {name=l9013 lab=VHI}
+C {devices/lab_pin.sym} 2420 -870 0 0 {name=l9014 lab=SREP}
+C {devices/lab_pin.sym} 2420 -900 0 0 {name=l9015 lab=VSS}
+T {switch replica at 77 uA per um as the switch} 2440 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -700 0 0 {name=RS
+L=3.6
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2400 -730 0 0 {name=l9016 lab=SREP}
+C {devices/lab_pin.sym} 2400 -670 0 0 {name=l9017 lab=VSS}
+C {devices/lab_pin.sym} 2380 -700 0 0 {name=l9018 lab=VSS}
+T {0.45 V at 100 uA, so the tail sits near 0.4 V} 2420 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -1300 0 0 {name=MPD
+W=20
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -1330 0 0 {name=l9019 lab=VLD}
+C {devices/lab_pin.sym} 2780 -1300 0 0 {name=l9020 lab=PB}
+C {devices/lab_pin.sym} 2820 -1270 0 0 {name=l9021 lab=PB}
+C {devices/lab_pin.sym} 2820 -1300 0 0 {name=l9022 lab=VLD}
+T {mirror from the laser rail, VG sits above VDD} 2840 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1300 0 0 {name=MPM
+W=20
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -1330 0 0 {name=l9023 lab=VLD}
+C {devices/lab_pin.sym} 2380 -1300 0 0 {name=l9024 lab=PB}
+C {devices/lab_pin.sym} 2420 -1270 0 0 {name=l9025 lab=VG}
+C {devices/lab_pin.sym} 2420 -1300 0 0 {name=l9026 lab=VLD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -1100 0 0 {name=MNC
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -1130 0 0 {name=l9027 lab=PB}
+C {devices/lab_pin.sym} 2780 -1100 0 0 {name=l9028 lab=VDD}
+C {devices/lab_pin.sym} 2820 -1070 0 0 {name=l9029 lab=PC}
+C {devices/lab_pin.sym} 2820 -1100 0 0 {name=l9030 lab=VSS}
+T {keeps the thin device under VDD} 2840 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -900 0 0 {name=MNR
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -930 0 0 {name=l9031 lab=PC}
+C {devices/lab_pin.sym} 2780 -900 0 0 {name=l9032 lab=VBN}
+C {devices/lab_pin.sym} 2820 -870 0 0 {name=l9033 lab=VSS}
+C {devices/lab_pin.sym} 2820 -900 0 0 {name=l9034 lab=VSS}
+T {100 uA, one tail unit} 2840 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -1100 0 0 {name=CVG model=cap_mim_m3_1 W=20 L=20 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 -1130 0 0 {name=l9035 lab=VG}
+C {devices/lab_pin.sym} 3100 -1070 0 0 {name=l9036 lab=VSS}
+T {holds VG through the follower edges} 3120 -1160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 -400 0 0 {name=CWTAPP
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 -430 0 0 {name=l9037 lab=TAPP}
+C {devices/lab_pin.sym} 2700 -370 0 0 {name=l9038 lab=VSS}
+T {wire estimate} 2720 -460 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 -400 0 0 {name=CWTAPN
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2900 -430 0 0 {name=l9039 lab=TAPN}
+C {devices/lab_pin.sym} 2900 -370 0 0 {name=l9040 lab=VSS}
+T {wire estimate} 2920 -460 0 0 0.2 0.2 {}

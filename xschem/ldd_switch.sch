@@ -107,21 +107,24 @@ mult=1}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l29 lab=DRAIN_N}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l31 lab=VSS}
-T {cascode gate, one thick-oxide Vgs above VDD} 1000 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -350 0 0 {name=RV
-W=0.35
-L=200
-model=res_high_po
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -230 0 0 {name=l39 lab=VCAS}
+C {devices/lab_pin.sym} 1400 -170 0 0 {name=l40 lab=VSS}
+T {decoupling} 1420 -260 0 0 0.2 0.2 {}
+T {cascode gate from a replica of the on-side stack} 1000 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -600 0 0 {name=RV
+L=14
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 -380 0 0 {name=l32 lab=VLD}
-C {devices/lab_pin.sym} 1100 -320 0 0 {name=l33 lab=VCAS}
-C {devices/lab_pin.sym} 1080 -350 0 0 {name=l34 lab=VSS}
-T {a few uA from VLD} 1120 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -200 0 0 {name=MV
-W=200
+C {devices/lab_pin.sym} 1100 -630 0 0 {name=l9001 lab=VLD}
+C {devices/lab_pin.sym} 1100 -570 0 0 {name=l9002 lab=VCAS}
+C {devices/lab_pin.sym} 1080 -600 0 0 {name=l9003 lab=VSS}
+T {feed from the laser rail} 1120 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MCR
+W=1
 L=0.5
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,12 +135,54 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -230 0 0 {name=l35 lab=VCAS}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l36 lab=VCAS}
-C {devices/lab_pin.sym} 1120 -170 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l38 lab=VSS}
-T {low density, under the bleed density of the cascode} 1140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -230 0 0 {name=l39 lab=VCAS}
-C {devices/lab_pin.sym} 1400 -170 0 0 {name=l40 lab=VSS}
-T {decoupling} 1420 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -430 0 0 {name=l9004 lab=VCAS}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l9005 lab=VCAS}
+C {devices/lab_pin.sym} 1120 -370 0 0 {name=l9006 lab=DREP}
+C {devices/lab_pin.sym} 1120 -400 0 0 {name=l9007 lab=VSS}
+T {cascode replica at twice the cascode density, switch margin at VLD 3.0 V} 1140 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MRP
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l9008 lab=VDD}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l9009 lab=GP}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l9010 lab=DREP}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l9011 lab=VSS}
+T {on-level follower, drain replica one threshold under the gate} 1040 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MRN
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l9012 lab=VDD}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l9013 lab=GN}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l9014 lab=DREP}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l9015 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 0 0 0 {name=RD
+L=3.85
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l9016 lab=DREP}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l9017 lab=VSS}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l9018 lab=VSS}
+T {replica sink} 1120 -60 0 0 0.2 0.2 {}
