@@ -641,7 +641,7 @@ C {devices/lab_pin.sym} 1480 240 0 0 {name=p159 lab=REPB}
 C {devices/lab_pin.sym} 1520 240 0 0 {name=p160 lab=VSS}
 T {drivers scaled to the steering switch gates} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -650 0 0 {name=MREFST
-W=4
+W=5
 L=0.15
 nf=1
 mult=1
@@ -661,9 +661,9 @@ C {devices/lab_pin.sym} -280 -650 0 0 {name=p404 lab=VSS}
 T {steering switch replica} -560 -700 0 0 0.2 0.2 {}
 T {bits, gates held on VBD, drains switched onto TAIL} 0 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MST0
-W=25
+W=50
 L=0.15
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -678,7 +678,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=p405 lab=TAIL}
 C {devices/lab_pin.sym} 20 630 0 0 {name=p406 lab=BD0}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p407 lab=MODE0}
 C {devices/lab_pin.sym} 20 600 0 0 {name=p408 lab=VSS}
-T {to tail, 25 um per mA, 60 mV at 16 mA} 60 580 0 0 0.2 0.2 {}
+T {to tail, 50 um per mA, 30 mV at 16 mA, for the bits through the edge dip} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MBIT0
 W=240
 L=1.2
@@ -699,9 +699,9 @@ C {devices/lab_pin.sym} -20 980 0 0 {name=p415 lab=VBD}
 C {devices/lab_pin.sym} 20 980 0 0 {name=p416 lab=VSS}
 T {1 mA} 60 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MST1
-W=50
+W=100
 L=0.15
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -736,9 +736,9 @@ C {devices/lab_pin.sym} 380 980 0 0 {name=p427 lab=VBD}
 C {devices/lab_pin.sym} 420 980 0 0 {name=p428 lab=VSS}
 T {2 mA} 460 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MST2
-W=100
+W=200
 L=0.15
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -773,9 +773,9 @@ C {devices/lab_pin.sym} 780 980 0 0 {name=p439 lab=VBD}
 C {devices/lab_pin.sym} 820 980 0 0 {name=p440 lab=VSS}
 T {4 mA} 860 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MST3
-W=200
+W=400
 L=0.15
-nf=40
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -828,9 +828,9 @@ C {devices/lab_pin.sym} 1220 1130 0 0 {name=p454 lab=VSS}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=p455 lab=VBD}
 C {devices/lab_pin.sym} 1220 1100 0 0 {name=p456 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MST4
-W=400
+W=800
 L=0.15
-nf=80
+nf=160
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -975,7 +975,7 @@ C {devices/lab_pin.sym} 2120 390 0 0 {name=p490 lab=VSS}
 C {devices/lab_pin.sym} 2080 360 0 0 {name=p491 lab=REPB}
 C {devices/lab_pin.sym} 2120 360 0 0 {name=p492 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRST0
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1013,7 +1013,7 @@ C {devices/lab_pin.sym} 2120 980 0 0 {name=p504 lab=VSS}
 T {steering at 1/50, the kit minimum width rules out 1/100} 2160 580 0 0 0.2 0.2 {}
 T {10 uA} 2160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MRST1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1049,7 +1049,7 @@ C {devices/lab_pin.sym} 2520 1010 0 0 {name=p514 lab=VSS}
 C {devices/lab_pin.sym} 2480 980 0 0 {name=p515 lab=RG}
 C {devices/lab_pin.sym} 2520 980 0 0 {name=p516 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MRST2
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -1085,7 +1085,7 @@ C {devices/lab_pin.sym} 2920 1010 0 0 {name=p526 lab=VSS}
 C {devices/lab_pin.sym} 2880 980 0 0 {name=p527 lab=RG}
 C {devices/lab_pin.sym} 2920 980 0 0 {name=p528 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=MRST3
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -1121,7 +1121,7 @@ C {devices/lab_pin.sym} 3320 1010 0 0 {name=p538 lab=VSS}
 C {devices/lab_pin.sym} 3280 980 0 0 {name=p539 lab=RG}
 C {devices/lab_pin.sym} 3320 980 0 0 {name=p540 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MRST4
-W=8
+W=16
 L=0.15
 nf=1
 mult=1

@@ -313,16 +313,16 @@ T {tail 2.5 mA, 25 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
-L=10.76
+L=11.9
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -530 0 0 {name=l78 lab=LOAD3}
 C {devices/lab_pin.sym} 1800 -470 0 0 {name=l79 lab=GP}
-T {0.7 V at 8 mA, 87.5 ohm} 1820 -560 0 0 0.2 0.2 {}
+T {0.7 V at 7.2 mA, 97 ohm} 1820 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2000 -500 0 0 {name=R3N
 W=6
-L=10.76
+L=11.9
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1820 -330 0 0 {name=l82 lab=GN}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l83 lab=S2P}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l84 lab=TAIL3}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l85 lab=VSS}
-T {steers 8 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
+T {steers 7.2 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M3N
 W=128
 L=0.15
@@ -366,9 +366,9 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=l87 lab=S2N}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l88 lab=TAIL3}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M3T
-W=320
+W=288
 L=0.5
-nf=80
+nf=72
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 1920 -130 0 0 {name=l90 lab=TAIL3}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l91 lab=VBN}
 C {devices/lab_pin.sym} 1920 -70 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l93 lab=VSS}
-T {tail 8 mA, 80 units} 1940 -160 0 0 0.2 0.2 {}
+T {tail 7.2 mA, 72 units, inside the 11 mA budget} 1940 -160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2300 -400 0 0 {name=CWGP
 m=1
 value=20f
@@ -424,9 +424,9 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p900 lab=VLD}
 C {devices/opin.sym} -400 -360 0 0 {name=p901 lab=VHI}
 T {high level of stage 3, one switch Vgs above 0.4 V} 1700 -1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1900 -700 0 0 {name=MF
-W=1600
+W=2880
 L=0.9
-nf=160
+nf=288
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -441,11 +441,11 @@ C {devices/lab_pin.sym} 1920 -730 0 0 {name=l9001 lab=VDD}
 C {devices/lab_pin.sym} 1880 -700 0 0 {name=l9002 lab=VG}
 C {devices/lab_pin.sym} 1920 -670 0 0 {name=l9003 lab=LOAD3}
 C {devices/lab_pin.sym} 1920 -700 0 0 {name=l9004 lab=VSS}
-T {native follower, 5 uA/um as its replica} 1940 -760 0 0 0.2 0.2 {}
+T {native follower, 2.5 uA/um as its replica, wide so that it stays out of triode at 1.62 V} 1940 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2400 -1100 0 0 {name=MFR
-W=20
+W=40
 L=0.9
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,7 +460,7 @@ C {devices/lab_pin.sym} 2420 -1130 0 0 {name=l9005 lab=VG}
 C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l9006 lab=VG}
 C {devices/lab_pin.sym} 2420 -1070 0 0 {name=l9007 lab=VHI}
 C {devices/lab_pin.sym} 2420 -1100 0 0 {name=l9008 lab=VSS}
-T {follower replica at 1/80} 2440 -1160 0 0 0.2 0.2 {}
+T {follower replica at 1/72} 2440 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -1000 0 0 {name=RX
 L=6.5
 model=res_high_po_0p35
@@ -490,17 +490,17 @@ C {devices/lab_pin.sym} 2420 -870 0 0 {name=l9014 lab=SREP}
 C {devices/lab_pin.sym} 2420 -900 0 0 {name=l9015 lab=VSS}
 T {switch replica at 77 uA per um as the switch} 2440 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -700 0 0 {name=RS
-L=3.6
+L=3.15
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2400 -730 0 0 {name=l9016 lab=SREP}
 C {devices/lab_pin.sym} 2400 -670 0 0 {name=l9017 lab=VSS}
 C {devices/lab_pin.sym} 2380 -700 0 0 {name=l9018 lab=VSS}
-T {0.45 V at 100 uA, so the tail sits near 0.4 V} 2420 -760 0 0 0.2 0.2 {}
+T {tail level at 100 uA, 0.35 to 0.45 V over the corners} 2420 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -1300 0 0 {name=MPD
-W=20
-L=2
+W=40
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -516,10 +516,10 @@ C {devices/lab_pin.sym} 2820 -1330 0 0 {name=l9019 lab=VLD}
 C {devices/lab_pin.sym} 2780 -1300 0 0 {name=l9020 lab=PB}
 C {devices/lab_pin.sym} 2820 -1270 0 0 {name=l9021 lab=PB}
 C {devices/lab_pin.sym} 2820 -1300 0 0 {name=l9022 lab=VLD}
-T {mirror from the laser rail, VG sits above VDD} 2840 -1360 0 0 0.2 0.2 {}
+T {mirror from the laser rail, VG sits above VDD at 1.62 V; long against VLD steps} 2840 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1300 0 0 {name=MPM
-W=20
-L=2
+W=40
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

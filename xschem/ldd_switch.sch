@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l18 lab=DRAIN_P}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l19 lab=GP}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l20 lab=TAIL}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l21 lab=VSS}
-T {tail above 0.3 V at ss_cold} 40 -160 0 0 0.2 0.2 {}
+T {overdrive about 0.35 V at 31 mA} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MSN
 W=400
 L=0.15
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1120 -370 0 0 {name=l9006 lab=DREP}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l9007 lab=VSS}
 T {cascode replica at twice the cascode density, switch margin at VLD 3.0 V} 1140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MRP
-W=2
+W=5
 L=0.15
 nf=1
 mult=1
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1020 -170 0 0 {name=l9010 lab=DREP}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l9011 lab=VSS}
 T {on-level follower, drain replica one threshold under the gate} 1040 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MRN
-W=2
+W=5
 L=0.15
 nf=1
 mult=1
