@@ -36,6 +36,38 @@ Benchmark windows on the wrong bits
    The switch testbench first read its levels during other bits and gave
    0.25 mA of modulation. The windows were moved onto the settled bits.
 
+Tail and cascode gate following VDD
+   With the stage-3 high level at VDD less 0.16 V and VCAS at VDD plus a
+   thick-oxide diode, the tail ran from 0.37 V (ss_hot) to 0.80 V (ff_cold)
+   and the cascode kept 0.14 V at ff_cold. Stage 3 now hangs from a native
+   follower whose gate comes from a replica of the on switch device over a
+   resistor at 100 uA, and VCAS comes from a cascode replica on top of
+   followers of the switch gates, so neither follows VDD.
+
+Diode replica of the switch device
+   A diode-connected replica sits at a drain-source voltage near 1 V while
+   the switch runs at 0.3 to 0.5 V. The L=0.15 device's DIBL made the switch
+   need 0.05 to 0.09 V more gate than its replica. A resistor now drops the
+   replica's drain to about the switch's drain level.
+
+Native follower in triode at 1.62 V
+   At 5 uA/um the follower had 0.1 V of drain-source voltage at ss and left
+   the tail 0.02 V lower than at tt. At 2.5 uA/um (2.9 mm) it stays closer to
+   its replica, which runs at the same density.
+
+Tail follows the laser rail (open in part)
+   The replica currents come from VLD. The PMOS mirror that feeds the
+   follower's gate moved the tail by 0.015 V between VLD 3.0 and 3.6 V at
+   L=2 and about half that at L=4. The VCAS replica's current comes through
+   a resistor from VLD, so the switch drain rises about 0.2 V with the rail
+   and DIBL lifts the tail by another 0.02 V. Wider and longer cascode
+   replicas gave the same spread, so the margins are set at VLD 3.0 V.
+
+Predriver over its 11 mA
+   With the VBN copy corrected every tail runs at its nominal unit, and the
+   predriver drew 11.7 mA. Stage 3 runs 72 units (7.2 mA) into 97 ohm, which
+   keeps the 0.7 V swing, and the predriver draws 10.96 mA at tt.
+
 Modulation DAC
 --------------
 
@@ -85,6 +117,31 @@ Slow settling that was the integrator
    A 1 to 31 step takes 31 to 36 ns to come within 1% at ff_cold, while 2%
    takes 0.5 ns. VBD recovering from its 1.1% drain-step kick through the
    reference is the likely cause; it was not confirmed.
+
+Dump into VDD at code 0
+   Steering each bit to TAIL or to a dump at VDD drew 31 mA from VDD at code
+   0, 95.3 mW in all. The dump switches are gone, so an off bit's drain falls
+   to ground and the bit carries nothing. The replica follows the same
+   scheme. Core power is 41.9 mW at code 0 and at code 31.
+
+VBN copy starved at 1.62 V
+   The 8 um PMOS diode of the VBN copy needed about 1.6 V at ss and -40 C,
+   which left the copy device 0.07 V of drain and every VBN tail at 58% of
+   its unit. At tt the tails ran 8% low. The diode and its mirror are 32 um
+   wide, and every tail now runs at its unit.
+
+Bits out of saturation in the crossing at ss_hot
+   The tail dips by about 0.12 V while both switch gates sit at mid-swing.
+   With the steering switches at 25 um per mA the bits lost their margin at
+   ss_hot (-3 mV). At 50 um per mA they keep 20 mV or more at every corner.
+
+Spike at a bit's turn-on
+   An off bit's drain sits at ground. With fast drivers a bit that turned on
+   charged its drain node (about 1 pC) from the tail within 50 ps, which put a
+   19 mA spike into the laser at MOD 15 to 16 and threw off the settling
+   judgement. The pull-ups of the last driver stage are weak, so a bit turns
+   on over about 1 ns. At L=1 they took over 3 ns, and the 16 mA bit came on
+   so long after the lower bits went off that MOD 15 to 16 missed its 10 ns.
 
 Delay line and pulse stage
 --------------------------

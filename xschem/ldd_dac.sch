@@ -244,8 +244,8 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=p70 lab=VSS}
 C {devices/lab_pin.sym} -20 40 0 0 {name=p71 lab=MOD0}
 C {devices/lab_pin.sym} 20 40 0 0 {name=p72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MINVB0P
-W=2
-L=0.15
+W=1
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,8 +316,8 @@ C {devices/lab_pin.sym} 320 70 0 0 {name=p86 lab=VSS}
 C {devices/lab_pin.sym} 280 40 0 0 {name=p87 lab=MOD1}
 C {devices/lab_pin.sym} 320 40 0 0 {name=p88 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=MINVB1P
-W=2
-L=0.15
+W=1
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -388,8 +388,8 @@ C {devices/lab_pin.sym} 620 70 0 0 {name=p102 lab=VSS}
 C {devices/lab_pin.sym} 580 40 0 0 {name=p103 lab=MOD2}
 C {devices/lab_pin.sym} 620 40 0 0 {name=p104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MINVB2P
-W=4
-L=0.15
+W=2
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -460,8 +460,8 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=p118 lab=VSS}
 C {devices/lab_pin.sym} 880 40 0 0 {name=p119 lab=MOD3}
 C {devices/lab_pin.sym} 920 40 0 0 {name=p120 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 160 0 0 {name=MINVB3P
-W=8
-L=0.15
+W=4
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -532,8 +532,8 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=p134 lab=VSS}
 C {devices/lab_pin.sym} 1180 40 0 0 {name=p135 lab=MOD4}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=p136 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=MINVB4P
-W=16
-L=0.15
+W=8
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -640,6 +640,7 @@ C {devices/lab_pin.sym} 1520 270 0 0 {name=p158 lab=VSS}
 C {devices/lab_pin.sym} 1480 240 0 0 {name=p159 lab=REPB}
 C {devices/lab_pin.sym} 1520 240 0 0 {name=p160 lab=VSS}
 T {drivers scaled to the steering switch gates} 0 -140 0 0 0.2 0.2 {}
+T {Weak pull-ups turn a bit on over about 1 ns. Its drain starts from ground, and a fast turn-on charged it from the tail as a 19 mA spike in the laser.} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -650 0 0 {name=MREFST
 W=5
 L=0.15

@@ -7,7 +7,7 @@ ldd_dac full-scale mismatch
 vdd vdd 0 {vdd}
 vddpin vdd vdd_dac 0
 iref vdd iref 100u
-vcas vcas 0 2.7
+vcas vcas 0 2.35
 
 * MOD 31, replica off
 vcode code_drv 0 {vdd}
@@ -19,13 +19,13 @@ rmod3 code_drv mod3 1k
 rmod4 code_drv mod4 1k
 rrep rep_drv rep_en 1k
 
-xdut vdd_dac 0 iref mod0 mod1 mod2 mod3 mod4 rep_en vcas vbn tail atest ldd_dac
+xdut vdd_dac 0 iref mod0 mod1 mod2 mod3 mod4 rep_en vcas vbn tail atest swgate ldd_dac
 ratest vdd atest 1k
 cvbn vbn 0 3.7p
 
-* switch stand-in, on side, gate high level VDD less 0.16 V
+* switch stand-in, on side, gate at the replica on level
 vtail tail tail_sw 0
-vgate swgate 0 {vdd-0.16}
+vgate swgate 0 1.5
 xsw swdrain swgate tail_sw 0 sky130_fd_pr__nfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 nrd=0.0007 nrs=0.0007
 xcas out vcas swdrain 0 sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6 nrd=0.0003 nrs=0.0003
 vout out 0 1.6

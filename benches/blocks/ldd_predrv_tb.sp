@@ -33,7 +33,7 @@ vforce_val force_val_source 0 pwl(0 0 {t0+17*ui-50p} 0 {t0+17*ui+50p} {vdd})
 rforce_en force_en_source force_en 1k
 rforce_val force_val_source force_val 1k
 
-xpredrv vdd_predrv 0 vbn dinp dinn force_en force_val tapp tapn gp gn ldd_predrv
+xpredrv vdd_predrv 0 vbn dinp dinn force_en force_val tapp tapn gp gn vld vhi ldd_predrv
 
 * first delay cell on the taps
 xdelay_p delay_p tapp delay_tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0

@@ -24,7 +24,7 @@ rdinn dinn_source dinn 200
 rforce_en 0 force_en 1k
 rforce_val 0 force_val 1k
 
-xpredrv vdd 0 vbn dinp dinn force_en force_val tapp tapn gp gn ldd_predrv
+xpredrv vdd 0 vbn dinp dinn force_en force_val tapp tapn gp gn vld vhi ldd_predrv
 xdelay_p delay_p tapp delay_tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xdelay_n delay_n tapn delay_tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 rdelay_p vdd delay_p 400
