@@ -63,7 +63,7 @@ if {[catch {
     for {set dly 0} {$dly <= 7} {incr dly} {
         for {set pea 1} {$pea <= 7} {incr pea} {
             set ring [ldd::ring::figures [file join $folder ring_${dly}_$pea.txt]]
-            lappend scores [list $dly $pea [dict get $ring overshoot] [dict get $ring d_lead_ps]]
+            lappend scores [list $dly $pea [dict get $ring overshoot] [dict get $ring d_start_ps]]
         }
     }
 } message]} {
@@ -123,7 +123,7 @@ file mkdir [file dirname $record]
 set handle [open $record w]
 puts $handle "# sweep at $corner on commit $commit, written by make sweep (benches/sweep.tcl): one edge each way for every code,"
 puts $handle "# the $checked lowest overshoots on the short pattern, the best $confirmed of those with prbs7; the pulse off is pea 0"
-puts $handle "run,dly,pea,overshoot_pct,d_lead_ps,dj_ps,bit_errors,rise_ps,fall_ps"
+puts $handle "run,dly,pea,overshoot_pct,d_start_ps,dj_ps,bit_errors,rise_ps,fall_ps"
 puts $handle "ring,,0,[number [dict get $off overshoot]],,,,,"
 foreach row [lsort -integer -index 0 [lsort -integer -index 1 $scores]] {
     puts $handle "ring,[join [lmap value $row {number $value}] ,],,,,"

@@ -80,6 +80,6 @@ proc ldd::ring::figures {path} {
     return [dict create over_rise $over_rise over_fall $over_fall \
         overshoot [expr {max($over_rise, $over_fall)}] \
         pad_min [lindex [ldd::measure::extreme $pad $rise_at $fall_at min] 0] \
-        d_lead_ps [expr {1e12 * ($d - $laser)}] \
-        sag [expr {100.0 * ($settled - $dip) / $settled}] stress $stress]
+        d_start_ps [expr {1e12 * ($d - $laser)}] \
+        sag [expr {max(0.0, 100.0 * ($settled - $dip) / $settled)}] stress $stress]
 }

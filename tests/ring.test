@@ -54,7 +54,7 @@ test ring-known {rise 7 mA and fall 4.65 mA over a 31 mA swing} -body {
     set figures [ldd::ring::figures $path]
     list [near [dict get $figures over_rise] 22.58 0.05] [near [dict get $figures over_fall] 15.0 0.05] \
         [near [dict get $figures overshoot] 22.58 0.05] [near [dict get $figures pad_min] 0.95 0.001] \
-        [near [dict get $figures d_lead_ps] -80 0.5] [near [dict get $figures sag] 5.0 0.05] \
+        [near [dict get $figures d_start_ps] -80 0.5] [near [dict get $figures sag] 5.0 0.05] \
         [near [dict get $figures stress] 1.75 0.001]
 } -result {1 1 1 1 1 1 1}
 
