@@ -1,16 +1,24 @@
-* ldd_delay: fixed cell for D, four tuned cells for DD
+* ldd_delay: interpolated tap line for D, one tap cell and an output cell for DD
 
 .subckt ldd_delay VDD VSS VBN INP INN DLY0 DLY1 DLY2 DP DN DDP DDN
 
-* fixed cell, every segment on the signal pair
-xfix VDD VSS VBN VSS VSS INP INN DP DN ldd_dcell
+* taps T0, T1 and T2, two cells apart
+xtap0 VDD VSS VBN INP INN T0P T0N ldd_dcell
+xtap1 VDD VSS VBN T0P T0N A1P A1N ldd_dcell
+xtap2 VDD VSS VBN A1P A1N T1P T1N ldd_dcell
+xtap3 VDD VSS VBN T1P T1N A3P A3N ldd_dcell
+xtap4 VDD VSS VBN A3P A3N T2P T2N ldd_dcell
 
-* tuned cells
-* Each DLY bit moves the tail of its own cells, so the steps add without
-* interaction. The last cell drives the pulse pairs and gains about three
-* times the delay of an inner cell, so DLY2 moves both of its segments.
-xtune1 VDD VSS VBN DLY0 VSS DP DN A1P A1N ldd_dcell
-xtune2 VDD VSS VBN DLY1 VSS A1P A1N A2P A2N ldd_dcell
-xtune3 VDD VSS VBN DLY1 VSS A2P A2N A3P A3N ldd_dcell
-xtune4 VDD VSS VBN DLY2 DLY2 A3P A3N DDP DDN ldd_dcell
+* T1 drives one mux input more than T2, which would shorten the second
+* spacing by about a fifth
+xload2 VSS T2P T2N ldd_dload
+
+* DLY2 picks the tap pair, DLY1 and DLY0 blend the pair in quarters
+xearly VDD VSS VBN DLY2 T0P T0N T1P T1N EP EN ldd_dmux
+xlate VDD VSS VBN DLY2 T1P T1N T2P T2N LP LN ldd_dmux
+xblend VDD VSS VBN DLY0 DLY1 EP EN LP LN DP DN ldd_dint
+
+* pulse width
+xwidth VDD VSS VBN DP DN WP WN ldd_dcell
+xdd VDD VSS VBN VSS VSS WP WN WP WN DDP DDN ldd_dint
 .ends ldd_delay

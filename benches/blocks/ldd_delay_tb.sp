@@ -1,6 +1,9 @@
-ldd_delay block bench: DD - D for every DLY code
+ldd_delay block bench: D's start, DD - D, swing and supply for every DLY code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/ldd_dcell.spice
+.include ../../build/xschem/ldd_dmux.spice
+.include ../../build/xschem/ldd_dint.spice
+.include ../../build/xschem/ldd_dload.spice
 .include ../../build/xschem/ldd_pulse.spice
 .include ../../spice/ldd_delay.sp
 .param vdd=1.8
@@ -15,12 +18,15 @@ vddp vddp 0 {vdd}
 ibias vddp vbn 100u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* predriver first stage seen as 400 ohm, 0.4 V per side, 50 ps 20-80%
-vdata data 0 pwl(0 0 1n 0 1.083n 1 2.2n 1 2.283n 0 3n 0 3.083n 1 3.4n 1 3.483n 0 5n 0)
+* predriver first stage seen as 400 ohm, 0.4 V per side, with its wire estimate
+* five zeros, five ones, an isolated zero, three ones, an isolated zero
+vdata data 0 pwl(0 0 2.958n 0 3.042n 1 4.958n 1 5.042n 0 5.358n 0 5.442n 1 6.558n 1 6.642n 0 8n 0)
 binp inp0 0 v='vdd - 0.4*(1 - v(data))'
 binn inn0 0 v='vdd - 0.4*v(data)'
 rinp inp0 inp 400
 rinn inn0 inn 400
+cinp inp 0 15f
+cinn inn 0 15f
 
 * codes through 1 kohm
 vd0 d0 0 {dly0*vdd}
@@ -37,28 +43,39 @@ xload vddp 0 vbn dp dn ddp ddn vddp vddp vddp 0 p pn ldd_pulse
 
 .control
 set num_threads=1
-save dp dn ddp ddn vddl#branch
+save inp inn dp dn ddp ddn vddl#branch
 let code = 0
 while code < 8
   alterparam code = $&code
   reset
-  tran 2p 5n
+  tran 1p 8n
+  let din = v(inp) - v(inn)
   let d = v(dp) - v(dn)
   let dd = v(ddp) - v(ddn)
-  meas tran trise trig d val=0 rise=1 targ dd val=0 rise=1
-  meas tran tfall trig d val=0 fall=1 targ dd val=0 fall=1
-  meas tran dhigh avg v(dp) from=1.8n to=2.2n
-  meas tran dlow avg v(dp) from=0.6n to=1n
-  meas tran ddhigh avg v(ddp) from=1.8n to=2.2n
-  meas tran ddlow avg v(ddp) from=0.6n to=1n
-  meas tran isup avg vddl#branch from=0.5n to=5n
-  let rise_ps = trise*1e12
-  let fall_ps = tfall*1e12
+  meas tran in_rise when din=0 rise=1
+  meas tran in_fall when din=0 fall=1
+  meas tran d_rise when d=0 rise=1
+  meas tran d_fall when d=0 fall=1
+  meas tran dd_rise when dd=0 rise=1
+  meas tran dd_fall when dd=0 fall=1
+  meas tran d_iso when d=0 rise=2
+  meas tran dd_iso when dd=0 rise=2
+  meas tran dhigh avg v(dp) from=4.6n to=4.9n
+  meas tran dlow avg v(dp) from=2.6n to=2.9n
+  meas tran ddhigh avg v(ddp) from=4.6n to=4.9n
+  meas tran ddlow avg v(ddp) from=2.6n to=2.9n
+  meas tran isup avg vddl#branch from=1n to=8n
+  let start_ps = 1e12 * (d_rise - in_rise + d_fall - in_fall) / 2
+  let width_rise_ps = 1e12 * (dd_rise - d_rise)
+  let width_fall_ps = 1e12 * (dd_fall - d_fall)
+  let width_isolated_ps = 1e12 * (dd_iso - d_iso)
   let dswing = dhigh - dlow
   let ddswing = ddhigh - ddlow
   let supply_ma = -isup*1e3
-  echo "dd_minus_d_rise_ps_code$&code = $&rise_ps"
-  echo "dd_minus_d_fall_ps_code$&code = $&fall_ps"
+  echo "start_ps_code$&code = $&start_ps"
+  echo "width_rise_ps_code$&code = $&width_rise_ps"
+  echo "width_fall_ps_code$&code = $&width_fall_ps"
+  echo "width_isolated_ps_code$&code = $&width_isolated_ps"
   echo "d_swing_v_code$&code = $&dswing"
   echo "dd_swing_v_code$&code = $&ddswing"
   echo "dd_high_v_code$&code = $&ddhigh"
