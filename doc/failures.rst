@@ -116,7 +116,7 @@ Last cell's weight not binary
    still moves with temperature, so the window is not monotonic at ff_hot and
    steps over 30 ps at ss_cold (open).
 
-Delay range at every corner (open)
+Delay range at every corner
    Three further variants were run at ss_cold and ff_hot, and none improved on
    the cell above. DLY2 spread over the inner cells made code 4 fall 28 to
    58 ps under code 3, because the delay grows much faster than the current
@@ -129,6 +129,63 @@ Delay range at every corner (open)
    the poly resistance alone moving the swing by 1.30. The rows need a tuning
    element whose step does not follow the load resistance (taps blended by
    interpolation, or a current into a capacitance).
+   The latch-tuned line gave way to the interpolated tap line below.
+
+Current-starved ramps slow at the cold slow corner
+   A line of CML-to-CMOS converters and current-starved inverters, with MIM
+   capacitors switched onto each ramp node, kept its code step within 6%
+   between tt and ff_hot, because the ramp runs on a mirrored current and a
+   swing that follows VDD. The CMOS gates around the ramps set the offset,
+   though, and the pfet threshold near 1 V at -40 C left 1.62 V gates slow:
+   D's code-0 delay was 450 ps at ff_hot and 870 ps at ss_cold. The line is
+   CML throughout instead.
+
+Span follows the tap spacing
+   An interpolated line spans 1.75 tap spacings, and each spacing is an RC
+   delay. With 2.85 um poly loads the spacing at ss_hot was 1.52 times that at
+   ff_cold, which left 4% of margin on the span and 1% on the step. The
+   2 kohm tap and mux loads use the 0.35 um poly, whose head resistance
+   dominates at that value: it spreads 1.30 over the corners against 1.42 for
+   the 2.85 um width, and the span now spreads 1.44.
+
+S-shaped blend
+   With 1 kohm mux loads the taps reached the blend with edges faster than
+   the 90 ps spacing, and the middle code of each pair stepped 30.5 ps at
+   ss_cold against 21 ps for the others. The muxes run 200 uA into 2 kohm, so
+   the blend is close to linear, and the S1 share is trimmed to 364 uA
+   against 187.5 uA for S0.
+
+Unequal tap spacings
+   T1 drives two mux inputs and the next tap cell while T2 drives one mux
+   input, so the second spacing was 67 ps against 88 ps for the first at tt.
+   A gate load on T2 (ldd_dload) brings them within a few picoseconds.
+
+ngspice stopped at ff_cold
+   A 5.3 um interpolator pair drawn as four fingers of 1.3 um at L=0.15 found
+   a bin whose mobility goes negative at ff and -40 C. Pairs are drawn in
+   fingers of about 5 um.
+
+DD short of its swing after an isolated bit
+   With one tap cell between D and the DD output cell, DD reached only 88% of
+   its swing after an isolated bit at ss_hot. Two lighter cells (ldd_dwidth,
+   about 35 ps each) give the same width and bring it to 95% in the block
+   testbench.
+
+Pulse starts late (open)
+   At tt D's code-0 crossing comes 8 ps before the laser current's mid-level
+   crossing, against about 130 ps planned, and code 7 comes 146 ps after it.
+   D passes a tap cell, a mux and the output cell, about 145 ps after TAPP,
+   while the laser current crosses mid-level about 160 ps after TAPP. The
+   span and steps are met, so the range must be placed by one fixed offset
+   outside the delay line, such as an earlier data tap or a later switch
+   path.
+
+Tails low at 1.62 V (open)
+   In the whole circuit VBN sits 64 mV under a 100 uA diode at ss_cold, and
+   every tail mirrored from it carries about 60% of its nominal current (68%
+   at ss_hot, 89% at tt). D and DD then swing about 0.26 V at ss_cold
+   instead of 0.45 V, and TAPP 0.28 V. The delay rows are met with the low
+   tails, but the VBN copy in ldd_dac needs headroom at 1.62 V.
 
 Whole circuit
 -------------

@@ -1,4 +1,4 @@
-* ldd_delay: interpolated tap line for D, one tap cell and an output cell for DD
+* ldd_delay: interpolated tap line for D, two short cells and an output cell for DD
 
 .subckt ldd_delay VDD VSS VBN INP INN DLY0 DLY1 DLY2 DP DN DDP DDN
 
@@ -19,6 +19,7 @@ xlate VDD VSS VBN DLY2 T1P T1N T2P T2N LP LN ldd_dmux
 xblend VDD VSS VBN DLY0 DLY1 EP EN LP LN DP DN ldd_dint
 
 * pulse width
-xwidth VDD VSS VBN DP DN WP WN ldd_dcell
+xwidth1 VDD VSS VBN DP DN W1P W1N ldd_dwidth
+xwidth2 VDD VSS VBN W1P W1N WP WN ldd_dwidth
 xdd VDD VSS VBN VSS VSS WP WN WP WN DDP DDN ldd_dint
 .ends ldd_delay

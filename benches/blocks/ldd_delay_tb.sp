@@ -4,6 +4,7 @@ ldd_delay block bench: D's start, DD - D, swing and supply for every DLY code
 .include ../../build/xschem/ldd_dmux.spice
 .include ../../build/xschem/ldd_dint.spice
 .include ../../build/xschem/ldd_dload.spice
+.include ../../build/xschem/ldd_dwidth.spice
 .include ../../build/xschem/ldd_pulse.spice
 .include ../../spice/ldd_delay.sp
 .param vdd=1.8
