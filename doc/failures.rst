@@ -168,8 +168,7 @@ ngspice stopped at ff_cold
 DD short of its swing after an isolated bit
    With one tap cell between D and the DD output cell, DD reached only 88% of
    its swing after an isolated bit at ss_hot. Two lighter cells (ldd_dwidth,
-   about 35 ps each) give the same width and bring it to 95% in the block
-   testbench.
+   about 35 ps each) give the same width and bring it to 92%.
 
 Pulse starts late (open)
    At tt D's code-0 crossing comes 8 ps before the laser current's mid-level
@@ -180,10 +179,10 @@ Pulse starts late (open)
    outside the delay line, such as an earlier data tap or a later switch
    path.
 
-Tails low at 1.62 V (open)
+Tails low in the whole circuit (open)
    In the whole circuit VBN sits 64 mV under a 100 uA diode at ss_cold, and
-   every tail mirrored from it carries about 60% of its nominal current (68%
-   at ss_hot, 89% at tt). D and DD then swing about 0.26 V at ss_cold
+   every tail mirrored from it carries about 60% of its nominal current
+   (about 70% at ss_hot, 93% at tt). D and DD then swing about 0.26 V at ss_cold
    instead of 0.45 V, and TAPP 0.28 V. The delay rows are met with the low
    tails, but the VBN copy in ldd_dac needs headroom at 1.62 V.
 
