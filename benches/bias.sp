@@ -7,12 +7,16 @@ ldd bias points, stack margins and thin-oxide stress at both ends of the laser r
 vdinp dinp_source 0 pwl(0 {vdd} 2.958n {vdd} 3.042n {vdd-0.4})
 vdinn dinn_source 0 pwl(0 {vdd-0.4} 2.958n {vdd-0.4} 3.042n {vdd})
 
-* threshold of the off switch device, read on a bench copy held at its
-* terminal voltages so that it loads nothing
+* threshold of each off switch device, read on bench copies held at its
+* terminal voltages so that they load nothing
 eprobe_gate probe_gate 0 xdut.gn 0 1
 eprobe_source probe_source 0 xdut.tail 0 1
 eprobe_drain probe_drain 0 xdut.xcore.xswitch.drain_n 0 1
 xprobe probe_drain probe_gate probe_source 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
++ ad=2.9*20 as=2.9*21 pd=2*20*(10+0.29) ps=2*21*(10+0.29)
+eprobe_gate_p probe_gate_p 0 xdut.gp 0 1
+eprobe_drain_p probe_drain_p 0 xdut.xcore.xswitch.drain_p 0 1
+xprobe_p probe_drain_p probe_gate_p probe_source 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
 + ad=2.9*20 as=2.9*21 pd=2*20*(10+0.29) ps=2*21*(10+0.29)
 
 .control
@@ -33,7 +37,7 @@ foreach rail 3.0 3.6
   save xdut.tail xdut.gp xdut.gn xdut.vcas outp outn
   save xdut.xcore.xswitch.drain_p xdut.xcore.xswitch.drain_n xdut.xpredrv.pc
   save xdut.xdac.bd0 xdut.xdac.bd1 xdut.xdac.bd2 xdut.xdac.bd3 xdut.xdac.bd4
-  save @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
+  save @m.xprobe.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_p.msky130_fd_pr__nfet_01v8[vth]
   save @m.xdut.xcore.xswitch.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   save @m.xdut.xcore.xswitch.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   save @m.xdut.xcore.xswitch.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
@@ -79,11 +83,18 @@ foreach rail 3.0 3.6
   meas tran tail_dip min tail from=2.8n to=3.8n
 
 
-  * off device, laser side on
+  * off device in both states
   meas tran off_gate find v(xdut.gn) at=2.9n
   let threshold = @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
   meas tran off_vth find threshold at=2.9n
+  meas tran off_gate_p find v(xdut.gp) at=5.9n
+  let threshold_p = @m.xprobe_p.msky130_fd_pr__nfet_01v8[vth]
+  meas tran off_vth_p find threshold_p at=5.9n
   let margin = off_vth - (off_gate - tail_p)
+  let margin_p = off_vth_p - (off_gate_p - tail_n)
+  if margin_p < margin
+    let margin = margin_p
+  end
   echo laser rail $rail V: tail $&tail_p $&tail_n dip $&tail_dip cascode $&cascode_on_p $&cascode_on_n switch $&switch_on_p $&switch_on_n bits $&bit_edge off $&margin
 
   * thin-oxide pair, every terminal against bulk and gate, over both edges
