@@ -68,6 +68,13 @@ Predriver over its 11 mA
    predriver drew 11.7 mA. Stage 3 runs 72 units (7.2 mA) into 97 ohm, which
    keeps the 0.7 V swing, and the predriver draws 10.96 mA at tt.
 
+Off side conducting at ff_hot (open)
+   The duty-cycle offset leaves stage 3's off device 0.13 V nearer its
+   threshold in one data state, and at ff_hot it leaks enough to pull that
+   state's high level and the tail down by 0.05 V. The off switch device then
+   keeps 0.145 V under its threshold and passes about 0.6 mA, the laser's low
+   level reads 20.7 mA, and the PRBS7 fall takes 88.4 ps against 90 ps.
+
 Modulation DAC
 --------------
 
