@@ -3,8 +3,7 @@
 .subckt ldd_delay VDD VSS VBN INP INN DLY0 DLY1 DLY2 DP DN DDP DDN
 
 * taps T0, T1 and T2, two cells apart
-xtap0 VDD VSS VBN INP INN T0P T0N ldd_dcell
-xtap1 VDD VSS VBN T0P T0N A1P A1N ldd_dcell
+xtap1 VDD VSS VBN INP INN A1P A1N ldd_dcell
 xtap2 VDD VSS VBN A1P A1N T1P T1N ldd_dcell
 xtap3 VDD VSS VBN T1P T1N A3P A3N ldd_dcell
 xtap4 VDD VSS VBN A3P A3N T2P T2N ldd_dcell
@@ -14,7 +13,7 @@ xtap4 VDD VSS VBN A3P A3N T2P T2N ldd_dcell
 xload2 VSS T2P T2N ldd_dload
 
 * DLY2 picks the tap pair, DLY1 and DLY0 blend the pair in quarters
-xearly VDD VSS VBN DLY2 T0P T0N T1P T1N EP EN ldd_dmux
+xearly VDD VSS VBN DLY2 INP INN T1P T1N EP EN ldd_dmux
 xlate VDD VSS VBN DLY2 T1P T1N T2P T2N LP LN ldd_dmux
 xblend VDD VSS VBN DLY0 DLY1 EP EN LP LN DP DN ldd_dint
 
