@@ -16,7 +16,7 @@ foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set corner $env(SIGNOFF_CORNER)
 set folder $env(SIGNOFF_DIR)
 set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-set jobs 4
+set jobs 8
 set checked 6
 set confirmed 3
 set dj_limit 30.0
