@@ -234,21 +234,20 @@ DD short of its swing after an isolated bit
    its swing after an isolated bit at ss_hot. Two lighter cells (ldd_dwidth,
    about 35 ps each) give the same width and bring it to 92%.
 
-Pulse starts late (open)
-   At tt D's code-0 crossing comes 8 ps before the laser current's mid-level
-   crossing, against about 130 ps planned, and code 7 comes 146 ps after it.
-   D passes a tap cell, a mux and the output cell, about 145 ps after TAPP,
-   while the laser current crosses mid-level about 160 ps after TAPP. The
-   span and steps are met, so the range must be placed by one fixed offset
-   outside the delay line, such as an earlier data tap or a later switch
-   path.
+Pulse starts late
+   At tt D's code-0 crossing came 8 ps before the laser current's mid-level
+   crossing, against about 30 ps for the best start, and code 7 came 146 ps
+   after it. D passed a tap cell, a mux and the output cell, about 145 ps
+   after TAPP. The first tap cell is gone and the predriver's stage 1 drives
+   the early mux and the tap chain directly, which moves the whole range
+   about 45 ps earlier (-64 to +97 ps at tt) and keeps the span and steps.
 
-Tails low in the whole circuit (open)
-   In the whole circuit VBN sits 64 mV under a 100 uA diode at ss_cold, and
-   every tail mirrored from it carries about 60% of its nominal current
-   (about 70% at ss_hot, 93% at tt). D and DD then swing about 0.26 V at ss_cold
-   instead of 0.45 V, and TAPP 0.28 V. The delay rows are met with the low
-   tails, but the VBN copy in ldd_dac needs headroom at 1.62 V.
+Tails low in the whole circuit
+   In the whole circuit VBN sat 64 mV under a 100 uA diode at ss_cold, and
+   every tail mirrored from it carried about 60% of its nominal current
+   (about 70% at ss_hot, 93% at tt). D and DD then swung about 0.26 V at
+   ss_cold instead of 0.45 V. The VBN copy in ldd_dac was starved at 1.62 V
+   (see VBN copy starved at 1.62 V), and every tail now runs at its unit.
 
 Whole circuit
 -------------
@@ -318,7 +317,7 @@ Pulse tails 10% low
    hump. 120 ohm with 1.5 pF and 150 ohm with 2.5 pF gave a worse balance of
    overshoot and fall, so the snubber is 120 ohm and 2.5 pF.
 
-Pulse started too early (open)
+Pulse started too early
    The committed delay line crosses D 114 to 148 ps ahead of the laser
    current's mid-level crossing, before the switch current's own crossing, so
    PEA 7 takes only 1.2 to 2.7 points off at DLY 4. DLY moves only DD there,
@@ -328,7 +327,9 @@ Pulse started too early (open)
    ff_cold, as the table shows (rising edge, MOD 31; a negative start is
    ahead of the laser crossing). A start near the laser crossing keeps the tt
    fall under 90 ps, so the delay line must centre its range between 30 ps
-   ahead of the laser crossing and the crossing itself.
+   ahead of the laser crossing and the crossing itself. The interpolated tap
+   line does that (see Pulse starts late). The table was taken with the
+   first cut's output stack and VBN copy.
 
    ======= ======== === ========= ========= =======
    corner  start    PEA overshoot PE_OFF    fall

@@ -1,6 +1,10 @@
 ldd_pulse block bench: edge pulses on P-PN through the couplers
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/ldd_dcell.spice
+.include ../../build/xschem/ldd_dmux.spice
+.include ../../build/xschem/ldd_dint.spice
+.include ../../build/xschem/ldd_dload.spice
+.include ../../build/xschem/ldd_dwidth.spice
 .include ../../build/xschem/ldd_pulse.spice
 .include ../../spice/ldd_delay.sp
 .include ../laser.sp
