@@ -8,11 +8,11 @@ xpulse VDD VSS VBN DP DN DDP DDN PEA0 PEA1 PEA2 PE_OFF P PN ldd_pulse
 xcouplerp OUTP P sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
 xcouplern OUTN PN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
 
-* snubbers, 120 ohm and 2.5 pF to VDD
-* A 50 ohm snubber slowed the laser's falling edge by more than it damped the
-* ring, so the resistor is larger than the loop impedance.
+* snubbers, 250 ohm and 2.5 pF to VDD
+* The resistor is well above the loop impedance, because a lighter snubber
+* speeds the laser's fall and the 500 um cascodes already lower the ring.
 xsnubcp OUTP SNUBP sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
-xsnubrp SNUBP VDD sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
+xsnubrp SNUBP VDD sky130_fd_pr__res_generic_po w=10 l=51.9 m=1
 xsnubcn OUTN SNUBN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
-xsnubrn SNUBN VDD sky130_fd_pr__res_generic_po w=10 l=24.9 m=1
+xsnubrn SNUBN VDD sky130_fd_pr__res_generic_po w=10 l=51.9 m=1
 .ends ldd_core

@@ -91,16 +91,16 @@ C {devices/lab_pin.sym} -280 240 0 0 {name=l27 lab=VSS}
 T {stage 1, data or forced level} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 100 -500 0 0 {name=R1P
 W=1.5
-L=12.0
+L=14.4
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l29 lab=TAPP}
-T {400 ohm, 0.4 V at 1 mA} 120 -560 0 0 0.2 0.2 {}
+T {480 ohm, 0.48 V at 1 mA, full steer of stage 2 at ff and 105 C} 120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -500 0 0 {name=R1N
 W=1.5
-L=12.0
+L=14.4
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 2420 -870 0 0 {name=l9014 lab=SREP}
 C {devices/lab_pin.sym} 2420 -900 0 0 {name=l9015 lab=VSS}
 T {switch replica at 77 uA per um as the switch} 2440 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -700 0 0 {name=RS
-L=3.15
+L=2.90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -15,9 +15,9 @@ C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=OUTN}
 C {devices/opin.sym} -400 -440 0 0 {name=p9 lab=VCAS}
 T {switch pair and cascodes} 0 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MCP
-W=1000
+W=500
 L=0.5
-nf=100
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l10 lab=OUTP}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l11 lab=VCAS}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l12 lab=DRAIN_P}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l13 lab=VSS}
-T {near 1 mm, Vgs about 1.55 V at 31 mA} 40 -360 0 0 0.2 0.2 {}
+T {500 um: a smaller source node and pad load lower the ring and end the fall sooner} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=MCN
-W=1000
+W=500
 L=0.5
-nf=100
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 1100 -570 0 0 {name=l9002 lab=VCAS}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l9003 lab=VSS}
 T {feed from the laser rail} 1120 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -400 0 0 {name=MCR
-W=1
-L=0.5
+W=0.5
+L=0.66
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1120 -430 0 0 {name=l9004 lab=VCAS}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l9005 lab=VCAS}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l9006 lab=DREP}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l9007 lab=VSS}
-T {cascode replica at twice the cascode density, switch margin at VLD 3.0 V} 1140 -460 0 0 0.2 0.2 {}
+T {cascode replica at about 2.6 times the cascode current per square: the 500 um cascodes need a higher VCAS for the switch margin through the dip at ss_hot} 1140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MRP
 W=5
 L=0.15
