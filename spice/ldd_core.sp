@@ -8,11 +8,11 @@ xpulse VDD VSS VBN DP DN DDP DDN PEA0 PEA1 PEA2 PE_OFF P PN ldd_pulse
 xcouplerp OUTP P sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
 xcouplern OUTN PN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
 
-* snubbers, 250 ohm and 2.5 pF to VDD
-* The resistor is well above the loop impedance, because a lighter snubber
-* speeds the laser's fall and the 500 um cascodes already lower the ring.
+* snubbers, 150 ohm and 2.5 pF to VDD
+* The resistor is above the loop impedance, because a lighter snubber speeds
+* the laser's fall; the 500 um cascodes make up the damping it gives away.
 xsnubcp OUTP SNUBP sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
-xsnubrp SNUBP VDD sky130_fd_pr__res_generic_po w=10 l=51.9 m=1
+xsnubrp SNUBP VDD sky130_fd_pr__res_generic_po w=10 l=31.1 m=1
 xsnubcn OUTN SNUBN sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1 m=1
-xsnubrn SNUBN VDD sky130_fd_pr__res_generic_po w=10 l=51.9 m=1
+xsnubrn SNUBN VDD sky130_fd_pr__res_generic_po w=10 l=31.1 m=1
 .ends ldd_core

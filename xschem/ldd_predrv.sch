@@ -245,7 +245,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l61 lab=S2P}
-T {0.7 V at 3 mA, full steer of stage 3 with the offset} 1020 -560 0 0 0.2 0.2 {}
+T {0.82 V at 3.5 mA, full steer of stage 3 with the offset at ff and 105 C} 1020 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1200 -500 0 0 {name=R2N
 W=3
 L=14.65
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 1020 -330 0 0 {name=l64 lab=S2N}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l65 lab=TAPP}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l66 lab=TAIL2}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l67 lab=VSS}
-T {steers 3 mA on 0.35 V, full steer at ff and 105 C} 1040 -360 0 0 0.2 0.2 {}
+T {steers 3.5 mA, full steer at ff and 105 C} 1040 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M2N
 W=36
 L=0.15
@@ -292,9 +292,9 @@ C {devices/lab_pin.sym} 1180 -300 0 0 {name=l69 lab=TAPN}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l70 lab=TAIL2}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M2T
-W=120
+W=140
 L=0.5
-nf=30
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1120 -130 0 0 {name=l72 lab=TAIL2}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l73 lab=VBN}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l75 lab=VSS}
-T {tail 3 mA, 30 units} 1140 -160 0 0 0.2 0.2 {}
+T {tail 3.5 mA, 35 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
