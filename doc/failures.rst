@@ -290,15 +290,62 @@ Pulse started too early (open)
    ff_hot  +4 ps    7   13.6%     17.3%     115.2 ps
    ======= ======== === ========= ========= =======
 
-Falling edge over 90 ps (open)
+Falling edge over 90 ps
    The snubber shows the switch current's slow end: at ff_hot the cascode's
    channel current falls from 8 to 1 mA over 250 ps as its source node
    charges. Without the snubber the ring carried the laser current through
    the 20% level early. With the committed delay line PRBS7 gives falls of
    91.5 ps at tt to 109.8 ps at ff_hot and a 90.4 ps rise at ff_cold, while
    its jitter fell to 4 to 19 ps. A lighter snubber only trades
-   overshoot for fall (150 ohm gave 85.3 ps and 20.0% at tt). The switch's
-   turn-off has to be faster.
+   overshoot for fall (150 ohm gave 85.3 ps and 20.0% at tt). The two
+   entries below found the cause in the predriver and gave the snubber's
+   share of the damping to the cascodes.
+
+Stage 2 short of full steer at ff and 105 C
+   With the output stack referred to replicas, PRBS7 fell in 113 ps at
+   ff_hot. The 0.4 V stage-1 swing left the 24 um stage-2 pair at only
+   +-0.41 V there, and with the 0.55 mA offset stage 3 reached -0.46 V in the
+   state that turns the laser side off against +0.60 V in the other, so the
+   off switch device still carried 0.5 mA 300 ps after the edge and its
+   current fell in 91 ps against a 53 ps rise. A 36 um pair on a 3.5 mA tail
+   and 480 ohm stage-1 loads give stage 3 full steer in both states. At
+   ff_hot with the pulse off (single edge) the pair and a 3 mA tail took the
+   fall from 108 to 96 ps, the loads took 4 ps more and 3.5 mA another 4.5.
+
+Cascodes narrower than 1 mm
+   The cascode's size sets much of the overshoot: at ff_hot with the pulse
+   off, a 250 ohm snubber and the replica at twice the cascode density,
+   1000 um gave 26.7%, 500 um 21.0% and 400 um 18.3%. At 400 and 500 um the
+   settled switch margin at ss_hot then fell to -0.01 V, and part of that
+   damping was the stack near triode: with VCAS raised, 500 um gave 22.7%.
+   The replica now runs at 2.6 times the cascode's current per square (0.5
+   by 0.66 um) and RS is trimmed to keep the tail under 0.45 V; with 500 um
+   cascodes a 150 ohm snubber then gives the first cut's overshoot or less
+   and the fall under 90 ps.
+
+A 300 um switch pair
+   It lowered the overshoot and the fall at ff_hot (14.8%, 82 ps), but the
+   stage-3 high level cannot rise enough at 1.62 V, so the tail fell to
+   0.31 V at ss_hot and full scale to 29.7 mA. The pair stays at 400 um.
+
+Speed-ups that did not move the fall
+   At ff_hot the fall was set by the switch gate, not by the cascode's
+   source node: a 20 um NMOS from VDD to each source node gated by the
+   opposite switch gate never conducted, a gated PMOS pull-up made the fall
+   1 ps slower, and a 700 um cascode alone left it at 108 ps. A larger
+   stage-3 swing (20% more load or 8 mA) raised the overshoot by 6 points
+   without shortening the fall, and diode clamps on the stage-3 loads did
+   not clamp. A snubber switched by a thick device on the switch gates
+   loaded the gates so much that the switch's own edge slowed by 16 ps.
+
+Pulse slows the fall (open)
+   The pulse lowers P on a falling laser current, so at any start it costs
+   the fall 4.5 to 6 ps at ff_hot (single edge) for 0.5 to 2 points of
+   overshoot there. A pull-up on P and PN meant to clip the pulse that aids
+   the fall barely clipped it, since it already conducts at rest at ff_hot.
+   Only a pulse that lifts both P and PN (a stacked XOR steering into a
+   dump) avoids this, and the stage has no headroom for it under its thick
+   cascodes without a raised cascode gate or shifted D levels.
 
 Pulse gain under 5 points at the slow and cold corners (open)
    At 4 mA per pair into 100 ohm and 2.5 pF, the pulse takes about a quarter
