@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1120 -430 0 0 {name=l9004 lab=VCAS}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l9005 lab=VCAS}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l9006 lab=DREP}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l9007 lab=VSS}
-T {cascode replica at about 2.6 times the cascode current per square: the 500 um cascodes need a higher VCAS for the switch margin through the dip at ss_hot} 1140 -460 0 0 0.2 0.2 {}
+T {cascode replica at about 2.6 times the cascode current per square: the 500 um cascodes need a higher VCAS for the settled switch margin at ss_hot} 1140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MRP
 W=5
 L=0.15
