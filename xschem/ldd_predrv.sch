@@ -91,16 +91,16 @@ C {devices/lab_pin.sym} -280 240 0 0 {name=l27 lab=VSS}
 T {stage 1, data or forced level} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 100 -500 0 0 {name=R1P
 W=1.5
-L=12.0
+L=14.4
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 -530 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l29 lab=TAPP}
-T {400 ohm, 0.4 V at 1 mA} 120 -560 0 0 0.2 0.2 {}
+T {480 ohm, 0.48 V at 1 mA, full steer of stage 2 at ff and 105 C} 120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 -500 0 0 {name=R1N
 W=1.5
-L=12.0
+L=14.4
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -245,7 +245,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l61 lab=S2P}
-T {0.6 V at 2.5 mA, full steer of stage 3} 1020 -560 0 0 0.2 0.2 {}
+T {0.82 V at 3.5 mA, full steer of stage 3 with the offset at ff and 105 C} 1020 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1200 -500 0 0 {name=R2N
 W=3
 L=14.65
@@ -255,9 +255,9 @@ mult=1}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l63 lab=S2N}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M2P
-W=24
+W=36
 L=0.15
-nf=4
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -272,11 +272,11 @@ C {devices/lab_pin.sym} 1020 -330 0 0 {name=l64 lab=S2N}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l65 lab=TAPP}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l66 lab=TAIL2}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l67 lab=VSS}
-T {steers 2.5 mA on 0.4 V} 1040 -360 0 0 0.2 0.2 {}
+T {steers 3.5 mA, full steer at ff and 105 C} 1040 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M2N
-W=24
+W=36
 L=0.15
-nf=4
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -292,9 +292,9 @@ C {devices/lab_pin.sym} 1180 -300 0 0 {name=l69 lab=TAPN}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l70 lab=TAIL2}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M2T
-W=100
+W=140
 L=0.5
-nf=25
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1120 -130 0 0 {name=l72 lab=TAIL2}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l73 lab=VBN}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l75 lab=VSS}
-T {tail 2.5 mA, 25 units} 1140 -160 0 0 0.2 0.2 {}
+T {tail 3.5 mA, 35 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 2420 -870 0 0 {name=l9014 lab=SREP}
 C {devices/lab_pin.sym} 2420 -900 0 0 {name=l9015 lab=VSS}
 T {switch replica at 77 uA per um as the switch} 2440 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -700 0 0 {name=RS
-L=3.15
+L=2.90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
