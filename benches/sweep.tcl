@@ -17,9 +17,10 @@ set corner $env(SIGNOFF_CORNER)
 set folder $env(SIGNOFF_DIR)
 set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 set jobs 8
-set checked 6
+set checked 12
 set confirmed 3
 set dj_limit 30.0
+set edge_limit 90.0
 
 proc write_deck {name title codes stimulus control} {
     global root folder header
@@ -100,11 +101,13 @@ proc pattern_figures {pattern candidates lead count} {
     return $results
 }
 
+# free of errors, jitter under the stretch row, edges inside the locked rows
 proc passing {results} {
-    global dj_limit
+    global dj_limit edge_limit
     lmap result $results {
-        lassign $result dly pea overshoot lead dj errors
-        expr {$errors == 0 && $dj ne "" && $dj <= $dj_limit ? $result : [continue]}
+        lassign $result dly pea overshoot start dj errors rise fall
+        expr {$errors == 0 && $dj ne "" && $dj <= $dj_limit && $rise ne "" && $rise <= $edge_limit
+            && $fall ne "" && $fall <= $edge_limit ? $result : [continue]}
     }
 }
 
@@ -122,7 +125,8 @@ set record [file join $root doc sweeps $corner.csv]
 file mkdir [file dirname $record]
 set handle [open $record w]
 puts $handle "# sweep at $corner on commit $commit, written by make sweep (benches/sweep.tcl): one edge each way for every code,"
-puts $handle "# the $checked lowest overshoots on the short pattern, the best $confirmed of those with prbs7; the pulse off is pea 0"
+puts $handle "# the $checked lowest overshoots on the short pattern, the best $confirmed of those with no bit error, jitter under $dj_limit ps"
+puts $handle "# and edges under $edge_limit ps confirmed with prbs7; the pulse off is pea 0"
 puts $handle "run,dly,pea,overshoot_pct,d_start_ps,dj_ps,bit_errors,rise_ps,fall_ps"
 puts $handle "ring,,0,[number [dict get $off overshoot]],,,,,"
 foreach row [lsort -integer -index 0 [lsort -integer -index 1 $scores]] {
@@ -133,7 +137,7 @@ foreach row $prbs7 {puts $handle "prbs7,[join [lmap value $row {number $value}] 
 close $handle
 
 if {$chosen eq ""} {
-    puts stderr "sweep: no pair of codes at $corner keeps prbs7 free of errors with jitter under $dj_limit ps"
+    puts stderr "sweep: no pair of codes at $corner keeps prbs7 free of errors, its jitter under $dj_limit ps and its edges under $edge_limit ps"
     exit 1
 }
 lassign $chosen dly pea overshoot lead dj

@@ -285,6 +285,14 @@ Pulse too weak to move the ring
    larger coupler moved it (2 pF gave 32%, 2.6 pF gave 28% at tt). The
    overshoot row stays open.
 
+Duty-cycle offset too small after the stage-2 change
+   With stage 2 at 3.5 mA and a 36 um pair, the 0.55 mA offset left the ones
+   short again, and the short-pattern jitter reached 26.9 ps at tt and
+   30.6 ps at ss_cold. The offset was stepped at tt, ss_cold and ff_hot:
+   0.83 mA gave 15.7 and 17.7 ps but a 91.3 ps fall at ff_hot, and 1.1 mA a
+   97 ps fall there. 0.69 mA gives 20 to 24 ps at every corner with an
+   89.1 ps fall at ff_hot.
+
 Pulse stage, couplers and snubbers
 ----------------------------------
 

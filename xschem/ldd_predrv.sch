@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 2500 -430 0 0 {name=l96 lab=GN}
 C {devices/lab_pin.sym} 2500 -370 0 0 {name=l97 lab=VSS}
 T {wire estimate} 2520 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MOFF
-W=22
+W=27.5
 L=0.5
 nf=1
 mult=1
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 1420 -130 0 0 {name=l98 lab=S2N}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l99 lab=VBN}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l101 lab=VSS}
-T {duty-cycle offset, 0.55 mA from S2N} 1440 -160 0 0 0.2 0.2 {}
+T {duty-cycle offset, 0.69 mA from S2N} 1440 -160 0 0 0.2 0.2 {}
 T {Without it ones come out 30 to 50 ps short at the laser, most of that from the switch pair itself. The offset lengthens them again.} 1440 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p900 lab=VLD}
 C {devices/opin.sym} -400 -360 0 0 {name=p901 lab=VHI}
