@@ -118,7 +118,9 @@ set chosen [lindex [lsort -real -index 2 [passing $prbs7]] 0]
 
 # record, kept whether or not a pair was chosen
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-if {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne ""} {
+# the sweep's own table and records do not count as changes to the circuit
+if {[string trim [exec git -C $root status --porcelain --untracked-files=no -- . \
+        :!benches/pe_codes.csv :!doc/sweeps]] ne ""} {
     append commit " with uncommitted changes"
 }
 set record [file join $root doc sweeps $corner.csv]
