@@ -254,16 +254,16 @@ Review of the revised plan
      - bias bench (tail window, bit margin at the edge); ring bench
        (ring_sag at ff_cold and ss_cold)
 
-Status after the first cut
---------------------------
+Status
+------
 
 The first-cut circuit was run through every covering bench at the five
-corners. R2, R3, R4, R5, R6, R8, S2 and S5 hold there. R6 needed the DAC bits
-to be steered at their drains instead of switched at their gates. R1 is only
-partly met: the snubber damps the ring, but the overshoot stays at 30 to 41%
-of the modulation, and the pulse at full amplitude adds a little ringing, so
-the tt sweep runs it at PEA 0. The jitter limit (and its stretch row) is met
-through a duty-cycle offset in the predriver. R7 holds at ss_hot and ss_cold
-for the range only. S3 keeps the thin-oxide limit everywhere, but VCAS leaves
-the 2.6 to 2.8 V window at ss_hot and ff_cold. The open rows are listed in
-``signoff/pending`` with their figures.
+corners, and then the revised circuit (replica-referred stack, DAC switched
+in its drains, interpolated delay line, pulse stage opposing the overshoot,
+separate snubbers). In the sign-off run on the revised circuit every row that
+covers R1 to R8, S2, S3, S5, C1 to C5 and D1 to D5 is met at the five corners
+on the schematic, except the pulse gain of C1 at ff_hot (3.8 points against
+5), which stands in ``signoff/pending`` with its three attempts. C6 was run as
+``make eye`` and ``make check`` in a fresh clone with an empty HOME. C7 is
+covered by the wire loads in the schematics. S1 and S4 wait for the drawn
+core.

@@ -68,12 +68,14 @@ Predriver over its 11 mA
    predriver drew 11.7 mA. Stage 3 runs 72 units (7.2 mA) into 97 ohm, which
    keeps the 0.7 V swing, and the predriver draws 10.96 mA at tt.
 
-Off side conducting at ff_hot (open)
+Off side conducting at ff_hot
    The duty-cycle offset leaves stage 3's off device 0.13 V nearer its
    threshold in one data state, and at ff_hot it leaks enough to pull that
    state's high level and the tail down by 0.05 V. The off switch device then
    keeps 0.145 V under its threshold and passes about 0.6 mA, the laser's low
    level reads 20.7 mA, and the PRBS7 fall takes 88.4 ps against 90 ps.
+   Stage 2 now steers fully at ff and 105 C (see Stage 2 short of full steer
+   at ff and 105 C), and the off margin at ff_hot is 0.29 V.
 
 Modulation DAC
 --------------
@@ -178,7 +180,8 @@ Last cell's weight not binary
    inner cell. It first gave a 1.8 ps step at code 3 to 4, then a 38 ps step.
    A second segment, trimmed to 3.15 um, sets its weight at tt. The weight
    still moves with temperature, so the window is not monotonic at ff_hot and
-   steps over 30 ps at ss_cold (open).
+   steps over 30 ps at ss_cold. The interpolated tap line below replaced this
+   cell.
 
 Delay range at every corner
    Three further variants were run at ss_cold and ff_hot, and none improved on
@@ -419,13 +422,25 @@ Pulse slows the fall (open)
    dump) avoids this, and the stage has no headroom for it under its thick
    cascodes without a raised cascode gate or shifted D levels.
 
-Pulse gain under 5 points at the slow and cold corners (open)
-   At 4 mA per pair into 100 ohm and 2.5 pF, the pulse takes about a quarter
-   of the overshoot off at its best start, which is under 5 points wherever
-   the snubber alone leaves less than 20% (3.5 to 4.9 points at ss_hot,
-   ss_cold, ff_cold and ff_hot). A 120 ohm pulse load, 100 um pairs or a
-   longer window moved the overshoot by under 0.5 points. More gain needs
-   more pulse current than the 8.5 mA budget allows.
+Pulse gain under 5 points at ff_hot (open)
+   At about 4 mA per pair into 100 ohm and 2.5 pF, the pulse takes a quarter
+   to a fifth of the overshoot off at its best start, which is under 5 points
+   wherever the snubber and the stack already leave little. Three attempts
+   were recorded at ff_hot, each with the best code of a full sweep or scan:
+
+   - first cut's output stack, fixed-cell scratch delay, 1 mm cascodes,
+     120 ohm snubber: 17.3% with PE_OFF, 13.1% at best, 4.2 points; a
+     120 ohm pulse load, 100 um pairs or a longer window moved it by under
+     0.5 points;
+   - replica-referred stack, interpolated delay line, same snubber (sweep
+     before the fall-edge work): 19.7% and 15.9%, 3.8 points at DLY 3, PEA 7;
+   - 500 um cascodes, 150 ohm snubber, 3.5 mA stage 2 (the sweep of
+     ``doc/sweeps/ff_hot.csv``): 18.7% and 14.9%, 3.8 points at DLY 3, PEA 6.
+
+   The other corners reach 5.1 to 6.8 points. More gain needs more pulse
+   current, and the 45 mW row leaves about 0.9 mA (43.4 mW at tt), worth
+   about 0.4 point at ff_hot. A pulse that also aids the falling edge would
+   leave room for a heavier pulse there (see Pulse slows the fall).
 
 Benches and measurement
 -----------------------

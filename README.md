@@ -3,121 +3,175 @@
 ldd switches up to 31 mA of modulation current between a bare DFB laser die
 and an identical dummy at 2.5 Gbit/s NRZ, from a 1.8 V core supply. A
 three-stage CML predriver drives a cascoded current switch whose tail is a
-5-bit current DAC. A second path delays the data in a tail-tuned CML delay
-line and feeds a CML edge-pulse stage, an XOR of data and delayed data, whose
-swing reaches both outputs through equal MIM couplers. The couplers with the
-pulse stage's load resistors also form an RC snubber on each output, to damp
-the ringing of the bond wires against the pad and driver capacitance.
+5-bit current DAC. A second path takes the data from the predriver's first
+stage into an interpolated CML delay line, whose code DLY sets when a CML
+edge-pulse stage fires. The pulse stage is an XOR of the delayed data D and a
+copy DD that follows it by about 145 ps, and its swing reaches both outputs
+through equal 2.5 pF MIM couplers. The pulse lifts the coupler node on a
+rising laser current, so it opposes the overshoot of the ring between the
+bond wires and the pad, cascode and coupler capacitance. A series-RC snubber
+on each output damps the rest.
 
 ```
             +-----------+   +---------+   +---------+  GP/GN  +--------------------+  OUTP -> laser cathode
  DINP/DINN->| stage 1   |-->| stage 2 |-->| stage 3 |-------->| ldd_switch         |
- FORCE_*  ->| (CML mux) | | +---------+   +---------+         | 1.8 V pair under   |  OUTN -> dummy laser
-            +-----------+ |          ldd_predrv               | g5v0d10v5 cascodes |<- VLD (makes VCAS)
-                          |                                   +---------^----------+
-                          |  +-----------+ D, DD  +-----------+  P/PN     | TAIL
-                          +->| ldd_delay |------->| ldd_pulse |==1.5 pF==> OUTP/OUTN
-                   DLY[2:0]->| tail-tuned|  PEA ->| edge XOR  |           |
-                             +-----------+        +-----------+    +------+------+
+ FORCE_*  ->| (CML mux) | | +---------+   +----^----+         | 1.8 V pair under   |  OUTN -> dummy laser
+            +-----------+ |    ldd_predrv      | high level   | g5v0d10v5 cascodes |<- VLD (VCAS replica)
+                          |   VHI, switch Vgs replica          +---------^----------+
+                          |  +--------------+ D, DD +-----------+  P/PN   | TAIL      snubber 150 ohm, 2.5 pF
+                          +->| ldd_delay    |------>| ldd_pulse |==2.5 pF==> OUTP/OUTN
+                   DLY[2:0]->| interpolated |  PEA->| edge XOR  |         |
+                             +--------------+       +-----------+  +------+------+
                                                                    |  ldd_dac    |<- IREF 100 uA, MOD[4:0]
                                    VBN to the other tails <--------| + replica   |-> ATEST (REP_EN)
                                                                    +-------------+
-            ldd_core = ldd_switch + ldd_pulse + couplers
+            ldd_core = ldd_switch + ldd_pulse + couplers + snubbers
 ```
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ldd.toml` (the run of
-`make check`) on the commit that last changed this table. Every analog block
-was simulated as its schematic netlist, with junction areas and estimated wire
-loads; no layout is drawn yet. Worst is over the five corners unless a corner
-is named. The locked rows of the specification come first.
+Every figure below comes from one `signoff run signoff/ldd.toml` on commit
+13f216f, whose circuit is that of this commit. Every analog block was
+simulated as its schematic netlist, with junction areas and the wire loads
+estimated in `doc/floorplan.rst`; no layout is drawn yet, so no figure is
+extracted. Worst is over the five corners unless a corner is named. The
+locked rows of the specification come first.
 
 | row | limit | worst | where | kind |
 |---|---|---|---|---|
 | PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | schematic |
-| modulation current at code 31 | at least 24 mApp | 30.98 mApp | ss_hot | schematic |
-| PRBS7 deterministic jitter | at most 50 ps | 21.8 ps (12.0 to 21.8) | tt | schematic |
-| PRBS7 deterministic jitter, stretch | at most 30 ps | 21.8 ps | tt | schematic |
-| 20-80% rise | at most 90 ps | 80.0 ps | ss_cold | schematic |
-| 20-80% fall | at most 90 ps | 86.1 ps | ff_hot | schematic |
-| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -4.03% to +0.38% | tt, 1.62 V | schematic |
-| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | +1.60% | ff_hot | schematic |
-| core power, PRBS7, every code at maximum | at most 45 mW | 38.75 mW | tt | schematic |
+| modulation current at code 31 | at least 24 mApp | 30.75 mApp | ss_hot | schematic |
+| PRBS7 deterministic jitter | at most 50 ps | 24.98 ps (12.57 to 24.98) | ss_cold | schematic |
+| PRBS7 deterministic jitter, stretch | at most 30 ps | 24.98 ps | ss_cold | schematic |
+| 20-80% rise | at most 90 ps | 80.92 ps | ss_hot | schematic |
+| 20-80% fall | at most 90 ps | 89.28 ps | ff_hot | schematic |
+| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -1.98% to +1.56% | tt, 1.62 V | schematic |
+| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | -0.87% | ss_cold | schematic |
+| core power, PRBS7, every code at maximum | at most 45 mW | 43.40 mW | tt | schematic |
 | PRBS15 eye height of the model | at least 70% | not measured | | model not built |
 | model against transistors, PRBS7 jitter | at most 10 ps | not measured | | model not built |
 | test register bench, reset, flow | 0 failures, no slack below 0 | not measured | | logic not built |
 
-The rows of the project's own come from the design review.
+The rows of the project's own come from the design review (`doc/design_review.rst`).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| overshoot, pulse at full amplitude | at most 20% | 41.5% | tt | open |
-| pulse against PE_OFF, overshoot | at least 0 | -0.40% | ss_cold | open |
-| laser pad minimum | at least 0.8 V | 0.95 V | ss_cold | met |
-| pulse pairs, largest terminal voltage | at most 1.98 V | 1.71 V | ff_hot | met |
-| VCAS at VLD 3.0 and 3.6 V | 2.6 to 2.8 V | 2.458 V and 2.995 V | ss_hot, ff_cold | open |
-| switch tail at code 31 | at least 0.3 V | 0.374 V | ss_hot | met |
-| switch drain above tail | at least 0.2 V | 0.360 V | ff_hot | met |
-| off switch device under threshold | at least 0.1 V | 0.186 V | ss_cold | met |
-| switch pair, largest terminal voltage | at most 1.98 V | 1.90 V | ff_cold | met |
-| pulse window at DLY 0 | at most 120 ps | 112.5 ps | ss_hot | met |
-| pulse window at DLY 7 | at least 260 ps | 184 ps | ff_hot | open |
-| pulse window step | at most 30 ps | 32.8 ps | ss_cold | open |
-| pulse window, smallest step | at least 0 | -8.6 ps | ff_hot | open |
-| VBN after MOD 15 to 16 | at most 5% | 0.23% | ss_hot | met |
-| settling after MOD 15 to 16 | at most 10 ns | 0 ns (first judged bit) | every corner | met |
-| forced high and low against held levels | +/-2% | -0.35% | ff_hot | met |
-| feedthrough while forced | at most 2% | 0.15% | ff_hot | met |
+| overshoot at the corner's codes | at most 20% | 18.23% | ff_cold | met |
+| overshoot with PE_OFF less at the corner's codes | at least 5 points | 3.80 points (5.08 to 6.76 elsewhere) | ff_hot | open |
+| swept delay code inside the range | 1 to 6 | 2 to 4 | every corner | met |
+| swept amplitude code | at least 1 | 6 | ff_hot | met |
+| laser pad minimum | at least 0.8 V | 0.898 V | ss_cold | met |
+| pulse pairs, largest terminal voltage | at most 1.98 V | 1.73 V | ff_cold | met |
+| stack's channel-current sag through the dip | at most 5% | 1.69% | ff_cold | met |
+| switch tail at code 31 | 0.35 to 0.45 V | 0.369 and 0.450 V | ss_cold, ff_hot | met |
+| cascode Vds less Vdsat | at least 50 mV | 70 mV | ff_hot | met |
+| switch Vds less Vdsat | at least 50 mV | 52 mV | ss_hot | met |
+| bits' Vds less Vdsat in the crossing | at least 0 | 39 mV | ss_hot | met |
+| switch drain above tail | at least 0.2 V | 0.301 V | ss_hot | met |
+| off switch device under threshold | at least 0.1 V | 0.286 V | ff_hot | met |
+| switch pair, largest terminal voltage | at most 1.98 V | 1.924 V | ff_hot | met |
+| span of D's start over DLY | at least 120 ps | 130.8 ps | ff_cold | met |
+| step of D's start | 0 to 30 ps | 17.3 to 29.1 ps | ff_cold, ss_hot | met |
+| pulse width DD - D, long runs and isolated bits | 100 to 200 ps | 117.2 to 176.8 ps | ff_cold, ss_hot | met |
+| VBN after MOD 15 to 16 | at most 5% | 0.60% | ss_hot | met |
+| settling after MOD 15 to 16 | at most 10 ns | 3.62 ns | ss_hot | met |
+| settling after MOD 0 to 31 and 31 to 0, data held | at most 1 us | 625 ns | ff_hot | met |
+| core power at MOD 0 | at most 45 mW | 43.40 mW | tt | met |
+| forced high and low against held levels | +/-2% | -0.05% | ss_hot | met |
+| feedthrough while forced | at most 2% | 0.04% | ff_hot | met |
+| short-pattern jitter, each of 10 mismatch samples | at most 30 ps | 21.04 ps | tt | met |
+| replica error, each of 30 mismatch samples | +/-5% | +2.61% | tt | met |
 
 Open rows stand in `signoff/pending` with their reasons, and `doc/failures.rst`
-records how they were met or why not. One PRBS7 run of the whole circuit took
-136 to 207 s of CPU on one thread in the runs so far (the higher figures
-with eight runs sharing the machine). The eye of the laser-die current at tt from
-the same run:
+records how rows were met or why not. One PRBS7 run of the whole circuit took
+134 to 151 s of CPU on one thread in that run, with eight runs sharing the
+machine. The eye of the laser-die current at tt, from `make eye` on the same
+circuit:
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The pulse codes that PRBS7 runs come from `make sweep` at tt
-(`benches/pe_codes.csv`, record in `doc/sweeps/tt.csv`). After the predriver's
-duty-cycle offset went in, the sweep found jitter lowest with the pulse tail
-at zero (PEA 0), and the pulse at full amplitude adds 3 ps at tt. The
-couplers and the pulse stage's load resistors still damp the ring as a
-snubber.
+## Pulse codes
+
+The delay and amplitude codes that the benches run at each corner come from
+`make sweep` (`benches/pe_codes.csv`, records in `doc/sweeps/`). At each
+corner the sweep runs one laser edge each way for every pair of codes and the
+pulse off, checks the 12 lowest overshoots on a short pattern, and confirms
+the best three that keep the jitter under 30 ps and both edges under 90 ps
+with PRBS7. It runs the sign-off configuration's own bench `sweep`, so its
+figures equal those of `signoff run` at the same codes.
+
+| corner | DLY | PEA | overshoot, pulse off | overshoot at the codes | D's start against the laser's mid-level crossing |
+|---|---|---|---|---|---|
+| tt | 2 | 7 | 22.6% | 16.7% | -21 ps |
+| ss_hot | 2 | 7 | 13.0% | 7.7% | -21 ps |
+| ss_cold | 2 | 7 | 24.0% | 17.2% | -16 ps |
+| ff_cold | 4 | 7 | 23.3% | 18.2% | +10 ps |
+| ff_hot | 3 | 6 | 18.7% | 14.9% | -5 ps |
 
 ## Design notes
 
-VCAS is made inside ldd_switch as VDD plus the gate-source voltage of a
-low-density thick-oxide diode fed from VLD through a resistor, so that the
-cascodes' own threshold cancels and VLD hardly matters. A 10.9 kohm bleed on
-each switch drain keeps the off cascode conducting, so the off drain cannot
-float up to VCAS; it adds about 0.15 mA to both laser currents and nothing to
-the modulation.
+### Output stack
 
-The DAC bits keep their gates on their own bias line at every code, and a
-switch pair steers each bit's current to the tail or to a dump at VDD, so a
-code change moves no gate charge. Note that the dumped current is drawn from
-VDD: at code 0 the core draws about 31 mA more than at code 31.
+The switch pair is 400 um of 1.8 V device at L=0.15 under 500 um
+g5v0d10v5 cascodes. Stage 3 of the predriver hangs its loads from a 2.88 mm
+native follower, whose gate comes from a replica chain at 100 uA: a follower
+replica, a resistor that drops the replica's drain to the switch's drain
+level, and a switch replica at the switch's current density over a resistor
+that sets the tail level. The switch gates' high level is therefore one switch
+gate-source voltage above about 0.4 V, and the tail stays within 0.35 to
+0.45 V at every corner instead of following VDD. The follower's gate sits
+above VDD at 1.62 V, so its bias is mirrored from the laser rail.
 
-Stage 2 of the predriver carries a 0.55 mA offset current on its negative
+VCAS comes from a diode-connected thick-oxide cascode replica fed from VLD
+through a resistor. Its source sits on a node that two thin followers of GP
+and GN hold one threshold under the on gate, so VCAS tracks the on side of the
+stack. It is decoupled by 10.9 pF of MIM. A 10.9 kohm bleed on each switch
+drain keeps the off cascode conducting, so the off drain stays under VDD.
+
+Stage 2 of the predriver carries a 0.69 mA offset current on its negative
 output. Without it the laser's ones come out 30 to 50 ps short, most of that
-from the switch pair itself, and PRBS7 jitter reached 55 ps at ss_hot.
+from the switch pair itself.
 
-D and DD sit 0.3 V under VDD, with 0.4 V per side, because the pulse pairs
-sit under thick-oxide cascodes whose gates are at VDD. The cascodes keep the
-pulse pairs under 1.98 V while the ring drives the coupler nodes above VDD.
+### DAC
+
+Every bit keeps its gate on its own bias line VBD at every code and is
+switched in its drain, with no dump, so a bit that is off draws nothing and a
+code change moves no gate charge. The 1:100 replica on ATEST follows the same
+scheme. The tails of the predriver, delay line and pulse stage run from a
+separate copy of the reference, VBN.
+
+### Pulse path
+
+The delay line takes the data at stage 1 of the predriver, so forcing the data
+also stops the pulse. Tap cells of about 44 ps give three taps two cells
+apart. DLY2 picks a tap pair through two CML muxes, and DLY1 and DLY0 blend
+the pair in quarters in the output cell that drives D, so each code adds about
+24 ps at tt and the law stays linear at every corner. DD follows D through
+two short cells and an identical output cell, so the width of the pulse does
+not depend on DLY.
+
+The pulse stage's D pair steers into XN and its DD pair into XP, under
+thick-oxide cascodes whose gates are at VDD, into 100 ohm loads. On a rising
+laser current P rises for the width of the pulse and pushes charge into the
+laser cathode through its coupler, against the overshoot. PEA sets each
+pair's tail in binary steps up to about 4 mA, and PE_OFF turns both off. D and
+DD sit 0.3 V under VDD with 0.4 V per side, because the pulse pairs' drains
+sit near 0.5 V.
+
+The snubber is 150 ohm in series with 2.5 pF to VDD on each output. A 50 ohm
+snubber damped harder but slowed the laser's fall past 90 ps.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | core supply, 1.62 to 1.98 V |
-| VLD | supply | laser rail, 3.0 to 3.6 V, used only to make VCAS |
+| VLD | supply | laser rail, 3.0 to 3.6 V, feeds the VCAS replica and the stage-3 follower's bias |
 | DINP, DINN | input | CML data, 0.4 V per side below VDD |
 | IREF | input | 100 uA reference, sunk |
 | MOD[4:0] | input | modulation code, 1 mA per LSB |
-| DLY[2:0] | input | pulse window code |
-| PEA[2:0] | input | pulse amplitude code, 0 to 8 mA of pulse tail |
+| DLY[2:0] | input | pulse start code, about 24 ps per step at tt |
+| PEA[2:0] | input | pulse amplitude code, up to about 4 mA per pulse pair |
 | FORCE_EN, FORCE_VAL | input | force the laser current high or low |
 | PE_OFF | input | turn the pulse stage off |
 | REP_EN | input | route the replica current to ATEST |
@@ -162,12 +216,12 @@ described under Pulse codes.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_dcell, ldd_pulse |
+| `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_pulse, and the delay cells ldd_dcell, ldd_dmux, ldd_dint, ldd_dload, ldd_dwidth |
 | `spice/` | ldd_delay, ldd_core and ldd_top, hand-written above the leaves |
-| `benches/` | sign-off benches, bench laser, harness, stimulus and the code table |
+| `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
-| `tcl/` | PRBS, stimulus, measurement and bench code |
+| `tcl/` | PRBS, stimulus, measurement, ring and bench code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `tools/` | eye plot |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, sweep records |
+| `doc/` | design review, design failures, floorplan and wire loads, sweep records |
