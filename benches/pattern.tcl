@@ -5,14 +5,8 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl} {
     source [file join $root tcl $file]
 }
 
-foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "pattern: $name is not set"
-        exit 1
-    }
-}
-set folder $env(SIGNOFF_DIR)
-lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $env(SIGNOFF_CORNER)] dly pea
+lassign [ldd::bench::signoff_run pattern] corner folder header
+lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
 
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "prbs7"}]
@@ -32,10 +26,9 @@ switch -- $pattern {
         exit 1
     }
 }
-set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
 set deck [file join $folder $pattern.sp]
 set handle [open $deck w]
-puts -nonewline $handle [ldd::bench::deck $root "$pattern at $env(SIGNOFF_CORNER)" $header $codes \
+puts -nonewline $handle [ldd::bench::deck $root "$pattern at $corner" $header $codes \
     [file join $root benches stimulus $pattern.sp] [ldd::bench::pattern_run $bits die.txt]]
 close $handle
 
@@ -48,7 +41,7 @@ if {[catch {
     exit 1
 }
 
-puts "$pattern at $env(SIGNOFF_CORNER) took [format %.0f $cpu] s of cpu"
+puts "$pattern at $corner took [format %.0f $cpu] s of cpu"
 foreach name {dj_ps bit_errors rise_ps fall_ps} {
     if {[dict get $figures $name] ne ""} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]

@@ -5,15 +5,8 @@ foreach file {measure.tcl bench.tcl ring.tcl} {
     source [file join $root tcl $file]
 }
 
-foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "ring: $name is not set"
-        exit 1
-    }
-}
-set folder $env(SIGNOFF_DIR)
-lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $env(SIGNOFF_CORNER)] dly pea
-set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+lassign [ldd::bench::signoff_run ring] corner folder header
+lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
 set stimulus [file join $root benches stimulus edge.sp]
 
 set runs [list off [list 1 $pea] codes [list 0 $pea]]
@@ -29,7 +22,7 @@ if {[catch {
         set codes [dict create modcode 31 dlycode $dly peacode $code pe_off $pe_off force_en 0 force_val 0 rep_en 0]
         set deck [file join $folder ring_$run.sp]
         set handle [open $deck w]
-        puts -nonewline $handle [ldd::bench::deck $root "ring at $env(SIGNOFF_CORNER), $run" $header $codes \
+        puts -nonewline $handle [ldd::bench::deck $root "ring at $corner, $run" $header $codes \
             $stimulus [ldd::ring::control ring_$run.txt]]
         close $handle
         set cpu [expr {$cpu + [ldd::bench::run $folder $deck ring_$run.txt]}]
@@ -54,7 +47,7 @@ dict for {run figures} $results {
 set pad_min [expr {min([dict get $off pad_min], [dict get $on pad_min])}]
 set sag [expr {max([dict get $off sag], [dict get $on sag])}]
 
-puts "ring at $env(SIGNOFF_CORNER) took [format %.0f $cpu] s of cpu"
+puts "ring at $corner took [format %.0f $cpu] s of cpu"
 puts [format "overshoot_pct = %.4g" [dict get $on overshoot]]
 puts [format "overshoot_off_pct = %.4g" [dict get $off overshoot]]
 puts [format "pulse_gain_pct = %.4g" [expr {[dict get $off overshoot] - [dict get $on overshoot]}]]

@@ -7,15 +7,7 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl ring.tcl} {
     source [file join $root tcl $file]
 }
 
-foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "sweep: $name is not set"
-        exit 1
-    }
-}
-set corner $env(SIGNOFF_CORNER)
-set folder $env(SIGNOFF_DIR)
-set header [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+lassign [ldd::bench::signoff_run sweep] corner folder header
 set jobs 8
 set checked 12
 set confirmed 3

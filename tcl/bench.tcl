@@ -119,3 +119,16 @@ proc ldd::bench::run_all {folder decks jobs} {
     }
     return $failures
 }
+
+# corner, run folder and model and netlist lines that signoff gives a
+# command bench; a missing variable stops the bench
+proc ldd::bench::signoff_run {bench} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+    return [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_DIR) \
+        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
+}
