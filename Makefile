@@ -70,7 +70,7 @@ crossed: tools netlists
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  log=build/crossed/$$bench.$$corner.log; \
 	  signoff sim benches/crossed.toml $$bench --corner $$corner > $$log 2>&1 \
-	    || echo "$$bench at $$corner: signoff sim failed, see $$log" >> $$record; \
+	    || echo "$$bench at $$corner: signoff sim exited non-zero (a missed row or a failed run), see $$log" >> $$record; \
 	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
 	done; done; cat $$record
 

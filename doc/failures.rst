@@ -77,6 +77,14 @@ Off side conducting at ff_hot
    Stage 2 now steers fully at ff and 105 C (see Stage 2 short of full steer
    at ff and 105 C), and the off margin at ff_hot is 0.29 V.
 
+Tail level follows the poly resistance (open)
+   The tail replica sets its level with a poly resistor at 100 uA, so the
+   tail moves with the resistor corner against the transistor corner. The
+   bias bench at the crossed corners of ``benches/crossed.toml`` gave 0.332 V
+   with slow transistors and low resistors, 0.541 V with fast transistors and
+   high resistors, and 0.466 V at ss, -40 C and 1.98 V, against 0.35 to
+   0.45 V. The other bias rows held there.
+
 Modulation DAC
 --------------
 
