@@ -6,10 +6,12 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all tools netlists test check signoff pending eye sweep crossed stimulus clean
+.PHONY: all tools netlists layout test check signoff pending eye sweep crossed stimulus clean
 
-all: netlists
+all: netlists layout
 
 # debian packages of the tcl scripts and the eye plot, installed where missing
 tools:
@@ -29,6 +31,17 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# magic writes each cell and the kit's device cells it places into build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1; \
+	  if grep -qi 'error' $*.log || [ ! -f $*.mag ]; then cat $*.log; rm -f $*.mag; exit 1; fi
+
+build/layout/ldd_core.mag: build/layout/ldd_switch.mag build/layout/ldd_pulse.mag
+
 # committed, regenerated only on purpose
 stimulus:
 	tclsh benches/stimulus/generate.tcl
@@ -36,7 +49,7 @@ stimulus:
 test: tools
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
