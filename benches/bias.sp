@@ -7,17 +7,7 @@ ldd bias points, stack margins and thin-oxide stress at both ends of the laser r
 vdinp dinp_source 0 pwl(0 {vdd} 2.958n {vdd} 3.042n {vdd-0.4})
 vdinn dinn_source 0 pwl(0 {vdd-0.4} 2.958n {vdd-0.4} 3.042n {vdd})
 
-* threshold of each off switch device, read on bench copies held at its
-* terminal voltages so that they load nothing
-eprobe_gate probe_gate 0 xdut.gn 0 1
-eprobe_source probe_source 0 xdut.tail 0 1
-eprobe_drain probe_drain 0 xdut.xcore.xswitch.drain_n 0 1
-xprobe probe_drain probe_gate probe_source 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
-+ ad=2.9*20 as=2.9*21 pd=2*20*(10+0.29) ps=2*21*(10+0.29)
-eprobe_gate_p probe_gate_p 0 xdut.gp 0 1
-eprobe_drain_p probe_drain_p 0 xdut.xcore.xswitch.drain_p 0 1
-xprobe_p probe_drain_p probe_gate_p probe_source 0 sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40
-+ ad=2.9*20 as=2.9*21 pd=2*20*(10+0.29) ps=2*21*(10+0.29)
+.include probes.sp
 
 .control
 set num_threads=1
@@ -37,11 +27,9 @@ foreach rail 3.0 3.6
   save xdut.tail xdut.gp xdut.gn xdut.vcas outp outn
   save xdut.xcore.xswitch.drain_p xdut.xcore.xswitch.drain_n xdut.xpredrv.pc
   save xdut.xdac.bd0 xdut.xdac.bd1 xdut.xdac.bd2 xdut.xdac.bd3 xdut.xdac.bd4
-  save @m.xprobe.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_p.msky130_fd_pr__nfet_01v8[vth]
-  save @m.xdut.xcore.xswitch.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  save @m.xdut.xcore.xswitch.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  save @m.xdut.xcore.xswitch.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xdut.xcore.xswitch.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vth]
+  save @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_cascode_p.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xprobe_cascode_n.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   save @m.xdut.xdac.xmbit0.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xdac.xmbit1.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xdac.xmbit2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -55,10 +43,10 @@ foreach rail 3.0 3.6
   * settled levels, laser side on at 2.9 ns and dummy side on at 5.9 ns
   meas tran tail_p find tail at=2.9n
   meas tran tail_n find tail at=5.9n
-  let cascode_p = v(outp) - drain_p - @m.xdut.xcore.xswitch.xmcp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  let cascode_n = v(outn) - drain_n - @m.xdut.xcore.xswitch.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  let switch_p = drain_p - tail - @m.xdut.xcore.xswitch.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_n = drain_n - tail - @m.xdut.xcore.xswitch.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+  let cascode_p = v(outp) - drain_p - @m.xprobe_cascode_p.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let cascode_n = v(outn) - drain_n - @m.xprobe_cascode_n.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let switch_p = drain_p - tail - @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vdsat]
+  let switch_n = drain_n - tail - @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran cascode_on_p find cascode_p at=2.9n
   meas tran cascode_on_n find cascode_n at=5.9n
   meas tran switch_on_p find switch_p at=2.9n
@@ -85,10 +73,10 @@ foreach rail 3.0 3.6
 
   * off device in both states
   meas tran off_gate find v(xdut.gn) at=2.9n
-  let threshold = @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
+  let threshold = @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vth]
   meas tran off_vth find threshold at=2.9n
   meas tran off_gate_p find v(xdut.gp) at=5.9n
-  let threshold_p = @m.xprobe_p.msky130_fd_pr__nfet_01v8[vth]
+  let threshold_p = @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vth]
   meas tran off_vth_p find threshold_p at=5.9n
   let margin = off_vth - (off_gate - tail_p)
   let margin_p = off_vth_p - (off_gate_p - tail_n)

@@ -7,7 +7,7 @@ foreach file {measure.tcl bench.tcl ring.tcl} {
 
 lassign [ldd::bench::signoff_run ring] corner folder header
 lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
-set stimulus [file join $root benches stimulus edge.sp]
+set stimulus [list [file join $root benches stimulus edge.sp] [file join $root benches probes.sp]]
 
 set runs [list off [list 1 $pea] codes [list 0 $pea]]
 if {$pea != 7} {

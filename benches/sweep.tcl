@@ -41,7 +41,7 @@ proc number {value} {
 }
 
 # one edge each way: the pulse off once, then every code
-set edge [file join $root benches stimulus edge.sp]
+set edge [list [file join $root benches stimulus edge.sp] [file join $root benches probes.sp]]
 set decks [list [write_deck ring_off "ring at $corner, pulse off" [codes 0 0 1] $edge [ldd::ring::control ring_off.txt]]]
 for {set dly 0} {$dly <= 7} {incr dly} {
     for {set pea 1} {$pea <= 7} {incr pea} {

@@ -6,7 +6,9 @@ proc ldd::bench::deck {root title header codes stimulus control} {
     set lines [list "* $title"]
     lappend lines {*}$header
     lappend lines ".include [file join $root benches harness.sp]"
-    lappend lines ".include $stimulus"
+    foreach file $stimulus {
+        lappend lines ".include $file"
+    }
     set params {}
     foreach name {modcode dlycode peacode pe_off force_en force_val rep_en} {
         lappend params "$name=[dict get $codes $name]"

@@ -6,11 +6,12 @@ namespace eval ldd::ring {
     variable stop 8e-9
 
     # name and vector of every wave that the figures read; the on-side
-    # cascode's [id] is its channel current, without the junction currents
+    # cascode's bench copy gives its channel current, without the junction
+    # currents
     variable vectors {
         imon v(IMONP)
         pad v(OUTP)
-        cascode @m.xdut.xcore.xswitch.xmcp.msky130_fd_pr__nfet_g5v0d10v5[id]
+        cascode @m.xprobe_cascode_p.msky130_fd_pr__nfet_g5v0d10v5[id]
         dp v(xdut.dp)
         dn v(xdut.dn)
         ddp v(xdut.ddp)
