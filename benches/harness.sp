@@ -2,8 +2,8 @@
 * decks set modcode, dlycode, peacode, pe_off, force_en, force_val, rep_en
 * and drive dinp_source and dinn_source
 
+* ldd_core comes with the other cells, drawn and extracted
 .include ../spice/ldd_delay.sp
-.include ../spice/ldd_core.sp
 .include ../spice/ldd_top.sp
 .include laser.sp
 
