@@ -17,7 +17,7 @@ T {switch pair and cascodes} 0 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MCP
 W=500
 L=0.5
-nf=50
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,7 +36,7 @@ T {500 um: a smaller source node and pad load lower the ring and end the fall so
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -300 0 0 {name=MCN
 W=500
 L=0.5
-nf=50
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
