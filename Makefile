@@ -7,9 +7,10 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all tools netlists layout test check signoff pending eye sweep crossed stimulus clean
+.PHONY: all tools netlists layout layout-png test check signoff pending eye sweep crossed stimulus clean
 
 all: netlists layout
 
@@ -41,6 +42,12 @@ build/layout/%.mag: layout/%.tcl
 	  if grep -qi 'error' $*.log || [ ! -f $*.mag ]; then cat $*.log; rm -f $*.mag; exit 1; fi
 
 build/layout/ldd_core.mag: build/layout/ldd_switch.mag build/layout/ldd_pulse.mag
+
+# committed picture of the drawn core
+layout-png: build/layout/ldd_core.mag
+	cd build/layout && printf 'load ldd_core\ngds write ldd_core.gds\nquit -noprompt\n' > gds.tcl \
+	  && magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl < /dev/null > gds.log 2>&1
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ldd_core.gds ldd_core doc/ldd_core.png 900
 
 # committed, regenerated only on purpose
 stimulus:

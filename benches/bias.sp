@@ -25,7 +25,7 @@ foreach rail 3.0 3.6
 
   * a device parameter's save does not outlive reset
   save xdut.tail xdut.gp xdut.gn xdut.vcas outp outn
-  save xdut.xcore.xswitch.drain_p xdut.xcore.xswitch.drain_n xdut.xpredrv.pc
+  save xdut.xcore.xswitch_drain_p xdut.xcore.xswitch_drain_n xdut.xpredrv.pc
   save xdut.xdac.bd0 xdut.xdac.bd1 xdut.xdac.bd2 xdut.xdac.bd3 xdut.xdac.bd4
   save @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vth]
   save @m.xprobe_switch_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_switch_n.msky130_fd_pr__nfet_01v8[vdsat]
@@ -37,8 +37,8 @@ foreach rail 3.0 3.6
   save @m.xdut.xdac.xmbit4a.msky130_fd_pr__nfet_01v8[vdsat]
   tran 1p 6n 0 4p
   let tail = v(xdut.tail)
-  let drain_p = v(xdut.xcore.xswitch.drain_p)
-  let drain_n = v(xdut.xcore.xswitch.drain_n)
+  let drain_p = v(xdut.xcore.xswitch_drain_p)
+  let drain_n = v(xdut.xcore.xswitch_drain_n)
 
   * settled levels, laser side on at 2.9 ns and dummy side on at 5.9 ns
   meas tran tail_p find tail at=2.9n

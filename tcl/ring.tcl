@@ -16,10 +16,10 @@ namespace eval ldd::ring {
         dn v(xdut.dn)
         ddp v(xdut.ddp)
         ddn v(xdut.ddn)
-        xp v(xdut.xcore.xpulse.xp)
-        xn v(xdut.xcore.xpulse.xn)
-        ta v(xdut.xcore.xpulse.ta)
-        tb v(xdut.xcore.xpulse.tb)
+        xp v(xdut.xcore.xpulse_xp)
+        xn v(xdut.xcore.xpulse_xn)
+        ta v(xdut.xcore.xpulse_ta)
+        tb v(xdut.xcore.xpulse_tb)
     }
 
     # pulse pair devices as drain, gate, source; bulk at VSS
