@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/*.tcl)))))
 
-.PHONY: all tools netlists layout layout-png test check signoff pending eye sweep crossed stimulus clean
+.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus clean
 
 all: netlists layout
 
@@ -43,11 +43,19 @@ build/layout/%.mag: layout/%.tcl
 
 build/layout/ldd_core.mag: build/layout/ldd_switch.mag build/layout/ldd_pulse.mag
 
+# the core as signoff extracts it, each transistor's fingers merged so that
+# the whole-circuit benches run at the schematic's speed
+extract: build/extracted/ldd_core_merged.spice
+
+build/extracted/ldd_core_merged.spice: build/layout/ldd_core.mag $(NETLISTS) spice/ldd_core.sp tools/merge_fingers.tcl
+	signoff extract signoff/ldd_core.toml ldd_core
+	tclsh tools/merge_fingers.tcl build/extracted/ldd_core.spice $@
+
 # committed picture of the drawn core
 layout-png: build/layout/ldd_core.mag
 	cd build/layout && printf 'load ldd_core\ngds write ldd_core.gds\nquit -noprompt\n' > gds.tcl \
 	  && magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl < /dev/null > gds.log 2>&1
-	$(PYTHON_EXE) tools/layout_png.py build/layout/ldd_core.gds ldd_core doc/ldd_core.png 900
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ldd_core.gds ldd_core doc/ldd_core.png 600
 
 # committed, regenerated only on purpose
 stimulus:
@@ -56,7 +64,7 @@ stimulus:
 test: tools
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -450,6 +450,24 @@ Pulse gain under 5 points at ff_hot (open)
    about 0.4 point at ff_hot. A pulse that also aids the falling edge would
    leave room for a heavier pulse there (see Pulse slows the fall).
 
+Drawn core
+----------
+
+Kit cells rounded when the core was written
+   The core's script first ended with ``writeall force``, which wrote the
+   switch's kit cells back on the lambda grid. Every half-lambda edge was
+   rounded, so 0.15 um gates became 0.14 um and the switch, clean on its
+   own, failed both DRC decks inside the core. The script now writes only
+   the cells it makes (``writeall modified``).
+
+Probes lost in the extracted core
+   The bias and ring benches read the stack's Vdsat and the cascode's
+   channel current as device parameters, and the switch drains by their
+   schematic names. Extraction splits each device into fingers and names
+   inner nets flat (``xswitch_drain_p``), so the operating point failed on
+   a floating probe node. The benches now read bench copies of the four
+   stack devices held at the core's terminal voltages, and the flat names.
+
 Benches and measurement
 -----------------------
 

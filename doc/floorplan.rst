@@ -1,25 +1,55 @@
 Floorplan
 =========
 
-The macro is placed with the output pads on its right edge. ldd_core (switch
-pair, cascodes, VCAS replica, pulse stage, couplers and snubbers) sits against
-the pads, so that OUTP and OUTN leave by short mirrored routes. The DAC sits
-under the core and feeds TAIL upward, the predriver sits left of the core with
-stage 3 facing the switch gates, and the delay line sits above the predriver,
-next to the pulse stage.
+The macro is placed with the two output pads above it. ldd_core (switch pair,
+cascodes, VCAS replica, pulse stage, couplers and snubbers) is drawn in
+``layout/``, 184.7 by 283.5 um. OUTP and OUTN leave it on metal 4 at the same
+height on its left and right edges and turn up to their pads by mirrored
+routes. The predriver and the DAC sit under the core, where GP, GN and TAIL
+enter its bottom edge, and the delay line sits left of the core's upper half,
+with D and DD entering the pulse stage's inputs on the core's top edge.
 
 ::
 
-    +--------------------+-------------------------------+
-    | ldd_delay          |  ldd_core                     |
-    |  (150 x 60 um)     |   pulse stage, couplers  ---> OUTP pad
-    +--------------------+   switch, cascodes, VCAS      |
-    | ldd_predrv         |   snubbers               ---> OUTN pad
-    |  (100 x 80 um)     |   (300 x 250 um)              |
-    +--------------------+-------------------------------+
-    | reference, VBN     |  ldd_dac bits and replica     |
-    |                    |   (200 x 150 um)              |
-    +--------------------+-------------------------------+
+              OUTP pad                              OUTN pad
+                 |    +--------------------------+     |
+                 |    |  pulse stage             |     |
+    +------------+    |  (inputs on top)         |     |
+    | ldd_delay  |    |                          |     |
+    | 150 x 60 um|    |  snubbers and couplers   |     |
+    +------------+    |  (mirrored MIM columns)  |     |
+                 +----+                          +-----+
+                      |  switch, cascodes, VCAS  |
+    +------------+    |  ldd_core 185 x 284 um   |
+    | ldd_predrv |    +--------------------------+
+    | 100 x 80 um|    | ldd_dac bits and replica |
+    +------------+    | 200 x 150 um             |
+    | reference  |    +--------------------------+
+    +------------+
+
+Core layout
+-----------
+
+The switch pair and its cascodes are split into four 10-finger units each,
+in one row per device pair in the column order P N N P N P P N, so both
+devices share a centroid and the row is its own mirror image with P and N
+exchanged. The cascode row sits over the switch row, column for column, so
+each drain node is a short metal-2 plate. The VCAS replica sits below the
+rows and its 10.9 pF of MIM in two columns at the sides.
+
+Above the switch, each coupler and each snubber capacitor is a column of two
+24.7 um MIM units, the P side's drawn and its mirror image placed for the N
+side. The couplers sit either side of the centre line, the snubber
+capacitors outside them and the 150 ohm snubber resistors outermost. OUTP
+and OUTN reach the top plates on metal 4 from the cascode drains, and P and
+PN come down onto the bottom plates on metal 3 from the pulse stage, which
+is drawn mirrored about the same line and placed upside down above the
+capacitors. The extracted capacitance from P to OUTP equals that from PN to
+OUTN (row coupling_balance).
+
+.. image:: ldd_core.png
+
+The picture comes from ``make layout-png``.
 
 Wire loads
 ----------
@@ -62,5 +92,6 @@ of route on metal 2 or 3 with neighbours, and the area term for wide routes.
      - ldd_dac
 
 The series resistance of TAIL (about 15 squares of metal 3, 0.7 ohm) drops
-22 mV at 31 mA and is left out. Once ldd_core is drawn, the nets inside it come
-from the extracted layout and lose their estimates.
+22 mV at 31 mA and is left out. Inside ldd_core every net comes from the
+extracted layout, capacitance only, and the estimates above stop at the
+core's edge.
