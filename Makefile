@@ -77,13 +77,13 @@ check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-eye: tools netlists
+eye: tools netlists layout extract
 	signoff sim signoff/ldd.toml prbs7 --corner tt
 	tclsh tools/eye.tcl build/signoff/ldd.sim.prbs7/spec/prbs7/tt/die.txt build/eye_tt.png
 
 # pulse codes of every corner; each run rewrites its row of benches/pe_codes.csv
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-sweep: tools netlists
+sweep: tools netlists layout extract
 	@status=0; for corner in $(SWEEP_CORNERS); do \
 	  signoff sim signoff/ldd.toml sweep --corner $$corner || status=1; \
 	done; exit $$status
@@ -92,7 +92,7 @@ sweep: tools netlists
 # lines go to doc/crossed.txt, misses too
 CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_passives_low ff_passives_high
 CROSSED_BENCHES := bias swing delay ring prbs7
-crossed: tools netlists
+crossed: tools netlists layout extract
 	@mkdir -p build/crossed; record=doc/crossed.txt; \
 	echo "# rows at the crossed corners of benches/crossed.toml; written by make crossed" > $$record; \
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \

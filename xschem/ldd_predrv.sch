@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 2420 -870 0 0 {name=l9014 lab=SREP}
 C {devices/lab_pin.sym} 2420 -900 0 0 {name=l9015 lab=VSS}
 T {switch replica at 77 uA per um as the switch} 2440 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -700 0 0 {name=RS
-L=2.90
+L=2.78
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
