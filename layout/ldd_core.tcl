@@ -78,12 +78,13 @@ set xresistor [expr {$xsnubber - 4 - 10}]
 set yresistor [expr {$ymim + ($unit_height - 35.4) / 2}]
 pair xsnubrp xsnubrn sky130_fd_pr__res_generic_po $xresistor $yresistor w 10 l 31.1 guard 0
 
-# outputs: top plates on metal4, down to the switch and out at the sides
+# outputs: top plates on metal4, down to the switch and out at the sides;
+# the bars land on the outer 15 um of the ports, 12 um apart
 set xedge -12
 set ybar 98.0
-twin metal4 $xedge $ybar $mid-1 $ybar+4.5
-twin metal4 $mid-21 $switch_height-2.5 $mid-1 $ybar+4.5
-twin via3 $mid-20.8 $switch_height-2.3 $mid-1.2 $switch_height-0.2
+twin metal4 $xedge $ybar $mid-6 $ybar+4.5
+twin metal4 $mid-21 $switch_height-2.5 $mid-6 $ybar+4.5
+twin via3 $mid-20.8 $switch_height-2.3 $mid-6.2 $switch_height-0.2
 foreach x [list $xcoupler $xsnubber] {
     twin metal4 $x+12.29 $ybar+4.5 $x+12.81 $ymim+1.0
 }
