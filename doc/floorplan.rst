@@ -34,8 +34,12 @@ The switch pair and its cascodes are split into four 10-finger units each,
 in one row per device pair in the column order P N N P N P P N, so both
 devices share a centroid and the row is its own mirror image with P and N
 exchanged. The cascode row sits over the switch row, column for column, so
-each drain node is a short metal-2 plate. The VCAS replica sits below the
-rows and its 10.9 pF of MIM in two columns at the sides.
+each drain node is short. The output risers are 2.5 to 3 um wide, and the
+two phases cross only twice, on metal 1 under metal 3, which keeps OUTP to
+OUTN at 4.5 fF. The gate buses are 0.3 um metal 1 kept clear of the tail
+and drain plates, so each gate carries 43 fF of wiring, 8 fF of it to its
+own drain. The VCAS replica sits below the rows and its 10.9 pF of MIM in
+two columns at the sides.
 
 Above the switch, each coupler and each snubber capacitor is a column of two
 24.7 um MIM units, the P side's drawn and its mirror image placed for the N
