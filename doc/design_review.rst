@@ -198,8 +198,9 @@ its turn (D1 to D5).
        bias lines carried none.
      - degrades the edge and delay figures
      - Estimates from a floorplan sketch on every net between blocks that
-       stays schematic.
-     - the netlists; the floorplan note (``doc/floorplan.rst``)
+       stays schematic; inside the drawn core, the extracted layout.
+     - the netlists; the floorplan note (``doc/floorplan.rst``); every
+       whole-circuit bench on the extracted core
 
 Review of the revised plan
 --------------------------

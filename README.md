@@ -161,6 +161,30 @@ sit near 0.5 V.
 The snubber is 150 ohm in series with 2.5 pF to VDD on each output. A 50 ohm
 snubber damped harder but slowed the laser's fall past 90 ps.
 
+### Drawn core
+
+ldd_core is drawn in Magic from the kit's device generators by three
+scripts in `layout/`, one for each of ldd_switch, ldd_pulse and the core
+itself. It measures 184.7 by 283.5 um (52,368 um2) and passes the kit's
+KLayout DRC deck, Magic's full rules and LVS in
+`signoff run signoff/ldd_core.toml`. The switch pair and the cascodes are
+interdigitated about a common centroid, the couplers and snubbers are
+mirror-image MIM columns either side of the centre line, and OUTP and OUTN
+leave on metal 4 by mirrored routes at the core's left and right edges. The
+coupling from P to OUTP, MIM and extracted wiring, equals that from PN to
+OUTN (row coupling_balance, at most 1%). `doc/floorplan.rst` describes the
+placement.
+
+![ldd_core layout](doc/ldd_core.png)
+
+Every whole-circuit bench simulates the core as extracted by signoff
+(capacitance only), with each transistor's fingers merged back into one
+multi-finger device by `tools/merge_fingers.tcl` (`make extract`). The
+merge is exact for a capacitance-only netlist and brings the core from 376
+transistor instances to 48, which keeps a PRBS7 run near the schematic's
+CPU time. The other blocks stay schematic, with the wire loads of
+`doc/floorplan.rst` up to the core's edge.
+
 ## Ports
 
 | port | direction | description |
@@ -189,6 +213,8 @@ capacitance and the 20 mA bias tee belong to the testbench
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3 | the drawn core (`make layout`); signoff runs it and netgen for DRC, LVS and extraction |
+| KLayout (Python module) | the layout picture (`make layout-png`) |
 | tclsh 8.6 | benches, measurement, sweep and tests |
 | gnuplot | the eye plot of `make eye` |
 | SKY130 (sky130A) | device models under `$PDK_ROOT` |
@@ -200,8 +226,9 @@ draws the eye of the laser-die current into `build/eye_tt.png`:
 
     make eye
 
-The tests build the netlists, run the tests of the Tcl measurement code and
-run `signoff run` on every configuration in `signoff/`. They end by printing
+The tests build the netlists and the drawn core, extract the core, run the
+tests of the Tcl measurement code and run `signoff run` on every
+configuration in `signoff/`. They end by printing
 `signoff/pending`, the list of what is not met or not built yet. CI runs the
 same command (`.ci/run`):
 
@@ -218,10 +245,11 @@ described under Pulse codes.
 |---|---|
 | `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_pulse, and the delay cells ldd_dcell, ldd_dmux, ldd_dint, ldd_dload, ldd_dwidth |
 | `spice/` | ldd_delay, ldd_core and ldd_top, hand-written above the leaves |
+| `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core |
 | `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
 | `tcl/` | PRBS, stimulus, measurement, ring and bench code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | eye plot |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/` | eye plot, finger merge of the extracted core, layout picture |
+| `signoff/` | the configurations of the macro (ldd) and of the drawn core (ldd_core), the locked limits and the pending list |
 | `doc/` | design review, design failures, floorplan and wire loads, sweep records |
