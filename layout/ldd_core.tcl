@@ -62,15 +62,17 @@ getcell ldd_switch child 0 0 parent 0um 0um
 select cell ldd_switch_0
 select clear
 
-# couplers and snubbers, two 24.7 um units a column; the units measure
-# 26.56 by 52.6 um with the top plate's tab at 12.29 to 12.81 um and the
+# couplers and snubbers, two units a column, 24.7 um wide; the snubber
+# columns measure 26.56 by 52.6 um and the coupler columns, 26.7 um long
+# units, 56.6 um, with the top plate's tab at 12.29 to 12.81 um and the
 # bottom plate's metal4 strip along the right edge
 set unit_width 26.56
 set unit_height 52.6
+set coupler_height 56.6
 set ymim [expr {$switch_height + 7.4}]
 set xcoupler [expr {$mid - 3 - $unit_width}]
 set xsnubber [expr {$xcoupler - 4 - $unit_width}]
-pair xcouplerp xcouplern sky130_fd_pr__cap_mim_m3_1 $xcoupler $ymim w 24.7 l 24.7 nx 1 ny 2
+pair xcouplerp xcouplern sky130_fd_pr__cap_mim_m3_1 $xcoupler $ymim w 24.7 l 26.7 nx 1 ny 2
 pair xsnubcp xsnubcn sky130_fd_pr__cap_mim_m3_1 $xsnubber $ymim w 24.7 l 24.7 nx 1 ny 2
 
 # snubber resistors beside them, 10 by 35.4 um with metal1 heads
@@ -93,14 +95,14 @@ foreach x [list $xcoupler $xsnubber] {
 set pulse_width 66.0
 set pulse_height 109.5
 set xpulse [expr {$mid - $pulse_width / 2}]
-set ypulse 166.0
+set ypulse 170.0
 set ytop [expr {$ypulse + $pulse_height}]
 box 0um 0um 0um 0um
 getcell ldd_pulse child 0 0 parent 0um 0um
 put ldd_pulse_0 $xpulse $ypulse upsidedown
 
 # pulse outputs onto the coupler plates, narrowed to the port at the end
-twin metal3 $xcoupler+4 $ymim+$unit_height-4 $xcoupler+$unit_width-4 $ypulse-2
+twin metal3 $xcoupler+4 $ymim+$coupler_height-4 $xcoupler+$unit_width-4 $ypulse-2
 twin metal3 $xpulse+10.5 $ypulse-2 $xpulse+13.5 $ypulse+2
 label P FreeSans 1um 0 0 0 c metal3
 box [format %.3fum [expr {2 * $mid - $xpulse - 13.5}]] [format %.3fum [expr {$ypulse - 2}]] \
@@ -121,10 +123,10 @@ rect metal3 $xedge+4 -8 14 -3
 rect metal3 2*$mid-$xedge-10 -8 2*$mid-$xedge-4 $ypulse
 rect metal3 100 -8 112 2
 rect metal3 100 -8 2*$mid-$xedge-4 -3
-twin metal1 $xresistor+1 $yresistor+33.3 $xresistor+9 $ymim+$unit_height+5
-twin via1 $xresistor+1.2 $ymim+$unit_height+2.2 $xresistor+8.8 $ymim+$unit_height+4.8
-rect metal2 $xresistor $ymim+$unit_height+2 2*$mid-$xedge-4 $ymim+$unit_height+5
-rect via2 2*$mid-$xedge-9.8 $ymim+$unit_height+2.2 2*$mid-$xedge-4.2 $ymim+$unit_height+4.8
+twin metal1 $xresistor+1 $yresistor+33.3 $xresistor+9 $ymim+$coupler_height+5
+twin via1 $xresistor+1.2 $ymim+$coupler_height+2.2 $xresistor+8.8 $ymim+$coupler_height+4.8
+rect metal2 $xresistor $ymim+$coupler_height+2 2*$mid-$xedge-4 $ymim+$coupler_height+5
+rect via2 2*$mid-$xedge-9.8 $ymim+$coupler_height+2.2 2*$mid-$xedge-4.2 $ymim+$coupler_height+4.8
 
 # pulse supplies: VDD over its inputs on metal4, ground from its left rail
 rect metal3 2*$mid-$xedge-10 $ypulse 2*$mid-$xedge-4 $ytop

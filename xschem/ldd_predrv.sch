@@ -313,16 +313,16 @@ T {tail 3.5 mA, 35 units} 1140 -160 0 0 0.2 0.2 {}
 T {stage 3, into the switch gates} 1700 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1800 -500 0 0 {name=R3P
 W=6
-L=11.9
+L=11.25
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -530 0 0 {name=l78 lab=LOAD3}
 C {devices/lab_pin.sym} 1800 -470 0 0 {name=l79 lab=GP}
-T {0.7 V at 7.2 mA, 97 ohm} 1820 -560 0 0 0.2 0.2 {}
+T {0.7 V at 7.6 mA, 92 ohm} 1820 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2000 -500 0 0 {name=R3N
 W=6
-L=11.9
+L=11.25
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1820 -330 0 0 {name=l82 lab=GN}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l83 lab=S2P}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l84 lab=TAIL3}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l85 lab=VSS}
-T {steers 7.2 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
+T {steers 7.6 mA on 0.6 V} 1840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M3N
 W=128
 L=0.15
@@ -366,9 +366,9 @@ C {devices/lab_pin.sym} 1980 -300 0 0 {name=l87 lab=S2N}
 C {devices/lab_pin.sym} 2020 -270 0 0 {name=l88 lab=TAIL3}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l89 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M3T
-W=288
+W=304
 L=0.5
-nf=72
+nf=76
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 1920 -130 0 0 {name=l90 lab=TAIL3}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l91 lab=VBN}
 C {devices/lab_pin.sym} 1920 -70 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l93 lab=VSS}
-T {tail 7.2 mA, 72 units, inside the 11 mA budget} 1940 -160 0 0 0.2 0.2 {}
+T {tail 7.6 mA, 76 units, inside the 11 mA budget} 1940 -160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2300 -400 0 0 {name=CWGP
 m=1
 value=20f
