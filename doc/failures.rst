@@ -468,6 +468,32 @@ Probes lost in the extracted core
    a floating probe node. The benches now read bench copies of the four
    stack devices held at the core's terminal voltages, and the flat names.
 
+Tail above 0.45 V at ff_hot on the extracted core
+   The extracted core raised the switch tail by about 5 mV, to 0.456 V at
+   ff_hot. RS was trimmed from 2.90 to 2.78 um, which gives 0.367 to
+   0.446 V over the corners.
+
+Fall 97 ps at ff_hot on the extracted core
+   The first drawn switch gave each gate 89 fF of wiring (37 fF to TAIL,
+   16 fF to its own drain, 9 fF to the other gate) and put 51 fF between
+   OUTP and OUTN, where the N columns' risers crossed the OUTP bus. Runs of
+   the short pattern at ff_hot with groups of extracted capacitors removed
+   gave 2.8 ps for OUTP to OUTN, 2.6 ps for the gate's Miller terms, 1.4 ps
+   for gate to tail and 1.25 ps for gate to ground. The switch was redrawn
+   with narrow risers that cross only twice, on metal 1 under metal 3, and
+   0.3 um gate buses clear of the plates: OUTP to OUTN is now 4.5 fF and
+   each gate 43 fF, and the fall at the old codes came to 91.4 ps.
+
+Overshoot 20.1% at ff_cold on the extracted core
+   The extracted output capacitance raised the overshoot with the pulse off
+   by about 3.4 points at every corner, and after the switch was redrawn the
+   best code at ff_cold still gave 20.1%. Single edges at ff_cold (against
+   the fall of the short pattern at ff_hot, DLY 4, PEA 7, 89.2 ps) gave
+   19.55% with 140 ohm snubbers (fall 90.3 ps), 19.33% with 2.7 pF couplers
+   (89.9 ps), 19.73% with 2.7 pF couplers and 2.3 pF snubber capacitors
+   (89.6 ps), and 19.13% with 2.7 pF couplers and stage 3 at 7.6 mA into
+   92 ohm (89.0 ps). The last is built; it costs 0.7 mW.
+
 Benches and measurement
 -----------------------
 

@@ -3,7 +3,7 @@ Floorplan
 
 The macro is placed with the two output pads above it. ldd_core (switch pair,
 cascodes, VCAS replica, pulse stage, couplers and snubbers) is drawn in
-``layout/``, 184.7 by 283.5 um. OUTP and OUTN leave it on metal 4 at the same
+``layout/``, 184.7 by 287.5 um. OUTP and OUTN leave it on metal 4 at the same
 height on its left and right edges and turn up to their pads by mirrored
 routes. The predriver and the DAC sit under the core, where GP, GN and TAIL
 enter its bottom edge, and the delay line sits left of the core's upper half,
@@ -20,7 +20,7 @@ with D and DD entering the pulse stage's inputs on the core's top edge.
     +------------+    |  (mirrored MIM columns)  |     |
                  +----+                          +-----+
                       |  switch, cascodes, VCAS  |
-    +------------+    |  ldd_core 185 x 284 um   |
+    +------------+    |  ldd_core 185 x 288 um   |
     | ldd_predrv |    +--------------------------+
     | 100 x 80 um|    | ldd_dac bits and replica |
     +------------+    | 200 x 150 um             |
@@ -41,9 +41,9 @@ and drain plates, so each gate carries 43 fF of wiring, 8 fF of it to its
 own drain. The VCAS replica sits below the rows and its 10.9 pF of MIM in
 two columns at the sides.
 
-Above the switch, each coupler and each snubber capacitor is a column of two
-24.7 um MIM units, the P side's drawn and its mirror image placed for the N
-side. The couplers sit either side of the centre line, the snubber
+Above the switch, each coupler is a column of two MIM units of 24.7 by
+26.7 um and each snubber capacitor a column of two 24.7 um units, the P
+side's drawn and its mirror image placed for the N side. The couplers sit either side of the centre line, the snubber
 capacitors outside them and the 150 ohm snubber resistors outermost. OUTP
 and OUTN reach the top plates on metal 4 from the cascode drains, and P and
 PN come down onto the bottom plates on metal 3 from the pulse stage, which

@@ -8,7 +8,7 @@ xpulse VDD VSS VBN DP DN DDP DDN PEA0 PEA1 PEA2 PE_OFF P PN ldd_pulse
 xcouplerp OUTP P sky130_fd_pr__cap_mim_m3_1 w=24.7 l=26.7 mf=2 m=2
 xcouplern OUTN PN sky130_fd_pr__cap_mim_m3_1 w=24.7 l=26.7 mf=2 m=2
 
-* snubbers, 150 ohm and 2.5 pF to VDD, the same units
+* snubbers, 150 ohm and 2.5 pF to VDD, two 24.7 um units each
 * The resistor is above the loop impedance, because a lighter snubber speeds
 * the laser's fall; the 500 um cascodes make up the damping it gives away.
 xsnubcp OUTP SNUBP sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7 mf=2 m=2

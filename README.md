@@ -7,7 +7,7 @@ three-stage CML predriver drives a cascoded current switch whose tail is a
 stage into an interpolated CML delay line, whose code DLY sets when a CML
 edge-pulse stage fires. The pulse stage is an XOR of the delayed data D and a
 copy DD that follows it by about 145 ps, and its swing reaches both outputs
-through equal 2.5 pF MIM couplers. The pulse lifts the coupler node on a
+through equal 2.7 pF MIM couplers. The pulse lifts the coupler node on a
 rising laser current, so it opposes the overshoot of the ring between the
 bond wires and the pad, cascode and coupler capacitance. A series-RC snubber
 on each output damps the rest.
@@ -19,7 +19,7 @@ on each output damps the rest.
             +-----------+ |    ldd_predrv      | high level   | g5v0d10v5 cascodes |<- VLD (VCAS replica)
                           |   VHI, switch Vgs replica          +---------^----------+
                           |  +--------------+ D, DD +-----------+  P/PN   | TAIL      snubber 150 ohm, 2.5 pF
-                          +->| ldd_delay    |------>| ldd_pulse |==2.5 pF==> OUTP/OUTN
+                          +->| ldd_delay    |------>| ldd_pulse |==2.7 pF==> OUTP/OUTN
                    DLY[2:0]->| interpolated |  PEA->| edge XOR  |         |
                              +--------------+       +-----------+  +------+------+
                                                                    |  ldd_dac    |<- IREF 100 uA, MOD[4:0]
@@ -165,7 +165,7 @@ snubber damped harder but slowed the laser's fall past 90 ps.
 
 ldd_core is drawn in Magic from the kit's device generators by three
 scripts in `layout/`, one for each of ldd_switch, ldd_pulse and the core
-itself. It measures 184.7 by 283.5 um (52,368 um2) and passes the kit's
+itself. It measures 184.7 by 287.5 um (53,107 um2) and passes the kit's
 KLayout DRC deck, Magic's full rules and LVS in
 `signoff run signoff/ldd_core.toml`. The switch pair and the cascodes are
 interdigitated about a common centroid, the couplers and snubbers are
