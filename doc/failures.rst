@@ -442,12 +442,16 @@ Pulse gain under 5 points at ff_hot (open)
      0.5 points;
    - replica-referred stack, interpolated delay line, same snubber (sweep
      before the fall-edge work): 19.7% and 15.9%, 3.8 points at DLY 3, PEA 7;
-   - 500 um cascodes, 150 ohm snubber, 3.5 mA stage 2 (the sweep of
-     ``doc/sweeps/ff_hot.csv``): 18.7% and 14.9%, 3.8 points at DLY 3, PEA 6.
+   - 500 um cascodes, 150 ohm snubber, 3.5 mA stage 2 (the schematic sweep
+     on 50e6172): 18.7% and 14.9%, 3.8 points at DLY 3, PEA 6.
 
-   The other corners reach 5.1 to 6.8 points. More gain needs more pulse
-   current, and the 45 mW row leaves about 0.9 mA (43.4 mW at tt), worth
-   about 0.4 point at ff_hot. A pulse that also aids the falling edge would
+   On the extracted core, with 2.7 pF couplers and stage 3 at 7.6 mA (the
+   sweep of ``doc/sweeps/ff_hot.csv`` on 666011c), ff_hot gives 20.6% and
+   16.7%, 3.9 points at DLY 4, PEA 7.
+
+   The other corners reach 5.1 to 7.2 points. More gain needs more pulse
+   current, and the 45 mW row leaves about 0.5 mA at tt, worth about
+   0.2 point at ff_hot. A pulse that also aids the falling edge would
    leave room for a heavier pulse there (see Pulse slows the fall).
 
 Drawn core

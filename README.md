@@ -31,62 +31,66 @@ on each output damps the rest.
 ## Results
 
 Every figure below comes from one `signoff run signoff/ldd.toml` on commit
-13f216f, whose circuit is that of this commit. Every analog block was
-simulated as its schematic netlist, with junction areas and the wire loads
-estimated in `doc/floorplan.rst`; no layout is drawn yet, so no figure is
-extracted. Worst is over the five corners unless a corner is named. The
-locked rows of the specification come first.
+02c806d. ldd_core (switch, cascodes, VCAS replica, pulse stage, couplers and
+snubbers) was simulated as its extracted layout; the predriver, the delay
+line and the DAC as their schematic netlists, with junction areas and the
+wire loads estimated in `doc/floorplan.rst`. The kind column says which.
+Worst is over the five corners unless a corner is named. The locked rows of
+the specification come first.
 
 | row | limit | worst | where | kind |
 |---|---|---|---|---|
-| PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | schematic |
-| modulation current at code 31 | at least 24 mApp | 30.75 mApp | ss_hot | schematic |
-| PRBS7 deterministic jitter | at most 50 ps | 24.98 ps (12.57 to 24.98) | ss_cold | schematic |
-| PRBS7 deterministic jitter, stretch | at most 30 ps | 24.98 ps | ss_cold | schematic |
-| 20-80% rise | at most 90 ps | 80.92 ps | ss_hot | schematic |
-| 20-80% fall | at most 90 ps | 89.28 ps | ff_hot | schematic |
-| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -1.98% to +1.56% | tt, 1.62 V | schematic |
-| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | -0.87% | ss_cold | schematic |
-| core power, PRBS7, every code at maximum | at most 45 mW | 43.40 mW | tt | schematic |
+| PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | extracted core |
+| modulation current at code 31 | at least 24 mApp | 30.79 mApp | ss_hot | extracted core |
+| PRBS7 deterministic jitter | at most 50 ps | 27.52 ps (15.42 to 27.52) | ss_cold | extracted core |
+| PRBS7 deterministic jitter, stretch | at most 30 ps | 27.52 ps | ss_cold | extracted core |
+| 20-80% rise | at most 90 ps | 82.80 ps | ss_hot | extracted core |
+| 20-80% fall | at most 90 ps | 89.76 ps | ff_hot | extracted core |
+| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -1.94% to +1.62% | tt, 1.62 V | extracted core |
+| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | -0.92% | ss_cold | extracted core |
+| core power, PRBS7, every code at maximum | at most 45 mW | 44.32 mW | tt | extracted core |
 | PRBS15 eye height of the model | at least 70% | not measured | | model not built |
 | model against transistors, PRBS7 jitter | at most 10 ps | not measured | | model not built |
 | test register bench, reset, flow | 0 failures, no slack below 0 | not measured | | logic not built |
 
-The rows of the project's own come from the design review (`doc/design_review.rst`).
+The rows of the project's own come from the design review
+(`doc/design_review.rst`) and the drawn core. All are on the extracted core.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| overshoot at the corner's codes | at most 20% | 18.23% | ff_cold | met |
-| overshoot with PE_OFF less at the corner's codes | at least 5 points | 3.80 points (5.08 to 6.76 elsewhere) | ff_hot | open |
-| swept delay code inside the range | 1 to 6 | 2 to 4 | every corner | met |
-| swept amplitude code | at least 1 | 6 | ff_hot | met |
+| overshoot at the corner's codes | at most 20% | 19.06% | ss_cold | met |
+| overshoot with PE_OFF less at the corner's codes | at least 5 points | 3.97 points (5.59 to 7.20 elsewhere) | ff_hot | open |
+| swept delay code inside the range | 1 to 6 | 1 to 4 | every corner | met |
+| swept amplitude code | at least 1 | 7 | every corner | met |
 | laser pad minimum | at least 0.8 V | 0.898 V | ss_cold | met |
-| pulse pairs, largest terminal voltage | at most 1.98 V | 1.73 V | ff_cold | met |
-| stack's channel-current sag through the dip | at most 5% | 1.69% | ff_cold | met |
-| switch tail at code 31 | 0.35 to 0.45 V | 0.369 and 0.450 V | ss_cold, ff_hot | met |
-| cascode Vds less Vdsat | at least 50 mV | 70 mV | ff_hot | met |
-| switch Vds less Vdsat | at least 50 mV | 52 mV | ss_hot | met |
-| bits' Vds less Vdsat in the crossing | at least 0 | 39 mV | ss_hot | met |
-| switch drain above tail | at least 0.2 V | 0.301 V | ss_hot | met |
-| off switch device under threshold | at least 0.1 V | 0.286 V | ff_hot | met |
-| switch pair, largest terminal voltage | at most 1.98 V | 1.924 V | ff_hot | met |
-| span of D's start over DLY | at least 120 ps | 130.8 ps | ff_cold | met |
-| step of D's start | 0 to 30 ps | 17.3 to 29.1 ps | ff_cold, ss_hot | met |
-| pulse width DD - D, long runs and isolated bits | 100 to 200 ps | 117.2 to 176.8 ps | ff_cold, ss_hot | met |
-| VBN after MOD 15 to 16 | at most 5% | 0.60% | ss_hot | met |
-| settling after MOD 15 to 16 | at most 10 ns | 3.62 ns | ss_hot | met |
+| pulse pairs, largest terminal voltage | at most 1.98 V | 1.77 V | ff_hot | met |
+| stack's channel-current sag through the dip | at most 5% | 1.58% | ff_cold | met |
+| switch tail at code 31 | 0.35 to 0.45 V | 0.364 and 0.442 V | ss_cold, ff_hot | met |
+| cascode Vds less Vdsat | at least 50 mV | 76 mV | ff_hot | met |
+| switch Vds less Vdsat | at least 50 mV | 55 mV | ss_hot | met |
+| bits' Vds less Vdsat in the crossing | at least 0 | 37 mV | ss_hot | met |
+| switch drain above tail | at least 0.2 V | 0.300 V | ss_hot | met |
+| off switch device under threshold | at least 0.1 V | 0.289 V | ff_hot | met |
+| switch pair, largest terminal voltage | at most 1.98 V | 1.906 V | ff_hot | met |
+| span of D's start over DLY | at least 120 ps | 130.4 ps | ff_cold | met |
+| step of D's start | 0 to 30 ps | 17.1 to 29.9 ps | ff_cold, ss_hot | met |
+| pulse width DD - D, long runs and isolated bits | 100 to 200 ps | 124.6 to 188.1 ps | ff_cold, ss_hot | met |
+| VBN after MOD 15 to 16 | at most 5% | 0.64% | ss_hot | met |
+| settling after MOD 15 to 16 | at most 10 ns | 3.63 ns | ss_hot | met |
 | settling after MOD 0 to 31 and 31 to 0, data held | at most 1 us | 625 ns | ff_hot | met |
-| core power at MOD 0 | at most 45 mW | 43.40 mW | tt | met |
-| forced high and low against held levels | +/-2% | -0.05% | ss_hot | met |
+| core power at MOD 0 | at most 45 mW | 44.32 mW | tt | met |
+| forced high and low against held levels | +/-2% | -0.07% | ss_hot | met |
 | feedthrough while forced | at most 2% | 0.04% | ff_hot | met |
-| short-pattern jitter, each of 10 mismatch samples | at most 30 ps | 21.04 ps | tt | met |
-| replica error, each of 30 mismatch samples | +/-5% | +2.61% | tt | met |
+| short-pattern jitter, each of 10 mismatch samples | at most 30 ps | 23.32 ps | tt | met |
+| replica error, each of 30 mismatch samples | +/-5% | +2.62% | tt | met |
+| P to OUTP against PN to OUTN (ldd_core) | at most 1% | 0.00% | extracted netlist | met |
 
 Open rows stand in `signoff/pending` with their reasons, and `doc/failures.rst`
-records how rows were met or why not. One PRBS7 run of the whole circuit took
-134 to 151 s of CPU on one thread in that run, with eight runs sharing the
-machine. The eye of the laser-die current at tt, from `make eye` on the same
-circuit:
+records how rows were met or why not. Three rows hold with little margin:
+the fall at ff_hot (0.24 ps), the step of D's start at ss_hot (0.07 ps) and
+the core power (0.68 mW). One PRBS7 run of the whole circuit took 120 to
+135 s of CPU on one thread in that run, with eight runs sharing the machine.
+The eye of the laser-die current at tt, from `make eye` on the same commit:
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
@@ -97,16 +101,19 @@ The delay and amplitude codes that the benches run at each corner come from
 corner the sweep runs one laser edge each way for every pair of codes and the
 pulse off, checks the 12 lowest overshoots on a short pattern, and confirms
 the best three that keep the jitter under 30 ps and both edges under 90 ps
-with PRBS7. It runs the sign-off configuration's own bench `sweep`, so its
-figures equal those of `signoff run` at the same codes.
+with PRBS7. It runs the sign-off configuration's own bench `sweep` on the
+extracted core, so its figures equal those of `signoff run` at the same
+codes. The table was swept on 666011c; the records say "with uncommitted
+changes" because documents and one comment line were being edited during
+the sweep, and the circuit is that of 02c806d.
 
 | corner | DLY | PEA | overshoot, pulse off | overshoot at the codes | D's start against the laser's mid-level crossing |
 |---|---|---|---|---|---|
-| tt | 2 | 7 | 22.6% | 16.7% | -21 ps |
-| ss_hot | 2 | 7 | 13.0% | 7.7% | -21 ps |
-| ss_cold | 2 | 7 | 24.0% | 17.2% | -16 ps |
-| ff_cold | 4 | 7 | 23.3% | 18.2% | +10 ps |
-| ff_hot | 3 | 6 | 18.7% | 14.9% | -5 ps |
+| tt | 2 | 7 | 24.6% | 18.3% | -20 ps |
+| ss_hot | 1 | 7 | 15.2% | 9.6% | -46 ps |
+| ss_cold | 1 | 7 | 26.3% | 19.1% | -39 ps |
+| ff_cold | 3 | 7 | 24.6% | 19.1% | -10 ps |
+| ff_hot | 4 | 7 | 20.6% | 16.7% | +20 ps |
 
 ## Design notes
 
