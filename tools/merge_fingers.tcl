@@ -1,10 +1,7 @@
-# Merges the fingers of each transistor in a flat extracted netlist: fingers
-# that share gate, bulk, model, finger width and length and the same pair of
-# diffusion nets become one device with nf fingers and the summed width and
-# junction geometry, as the schematic draws it. Every other line, each
-# capacitor among them, is copied unchanged. Extraction is capacitance only,
-# so the fingers of one device lie on the same four nets and the merge is
-# exact; it cuts the transistor count of the core about sixfold.
+# fingers with the same gate, bulk, model, finger size and pair of diffusion
+# nets become one device with nf fingers; every other line is copied. The
+# fingers of one device share all four nets only while the extraction is
+# capacitance only.
 if {[llength $argv] != 2} {
     puts stderr "usage: merge_fingers.tcl EXTRACTED MERGED"
     exit 1

@@ -186,11 +186,14 @@ placement.
 
 Every whole-circuit bench simulates the core as extracted by signoff
 (capacitance only), with each transistor's fingers merged back into one
-multi-finger device by `tools/merge_fingers.tcl` (`make extract`). The
-merge is exact for a capacitance-only netlist and brings the core from 376
-transistor instances to 48, which keeps a PRBS7 run near the schematic's
-CPU time. The other blocks stay schematic, with the wire loads of
-`doc/floorplan.rst` up to the core's edge.
+multi-finger device by `tools/merge_fingers.tcl` (`make extract`). With
+capacitance only, the fingers of one device share all four nets, so the
+merge keeps every net and capacitor and brings the core from 376 transistor
+instances to 48. A PRBS7 run then takes about the schematic's CPU time
+instead of three times as much; on the first drawn switch the short pattern
+at ff_hot gave a fall 0.3 ps apart from the unmerged netlist. The other
+blocks stay schematic, with the wire loads of `doc/floorplan.rst` up to the
+core's edge.
 
 ## Ports
 
