@@ -83,7 +83,20 @@ Tail level follows the poly resistance (open)
    bias bench at the crossed corners of ``benches/crossed.toml`` gave 0.332 V
    with slow transistors and low resistors, 0.541 V with fast transistors and
    high resistors, and 0.466 V at ss, -40 C and 1.98 V, against 0.35 to
-   0.45 V. The other bias rows held there.
+   0.45 V. The other bias rows held there. On the extracted core with RS at
+   2.78 um (``doc/crossed.txt``, 02c806d) the same crossings give 0.329,
+   0.532 and 0.458 V, and ff at 105 C and 1.62 V gives 0.345 V.
+
+Crossed corners (open)
+   ``make crossed`` on 02c806d ran the bias, swing, delay, ring and prbs7
+   benches at the four crossings, each at the codes of its nearest locked
+   corner (``doc/crossed.txt``). Besides the tail, the ring overshoot reached
+   24.2% at ss, -40 C and 1.98 V and 24.0% with fast transistors and high
+   resistors, the pulse gain fell to 3.9 points at ff, 105 C and 1.62 V and
+   2.7 points with slow transistors and low resistors, the PRBS7 fall took
+   92.3 ps at ff, 105 C and 1.62 V, and the jitter reached 34.3 ps with fast
+   transistors and high resistors. Every other row held. None of the
+   crossings was swept for its own codes, and none of the misses is mended.
 
 Modulation DAC
 --------------
