@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/*.tcl)))))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/ldd_*.tcl)))))
 
 .PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus clean
 
@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 # magic writes each cell and the kit's device cells it places into build/layout
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1; \
@@ -51,11 +51,9 @@ build/extracted/ldd_core_merged.spice: build/layout/ldd_core.mag $(NETLISTS) spi
 	signoff extract signoff/ldd_core.toml ldd_core
 	tclsh tools/merge_fingers.tcl build/extracted/ldd_core.spice $@
 
-# committed picture of the drawn core
-layout-png: build/layout/ldd_core.mag
-	cd build/layout && printf 'load ldd_core\ngds write ldd_core.gds\nquit -noprompt\n' > gds.tcl \
-	  && magic -dnull -noconsole -rcfile $(MAGICRC) gds.tcl < /dev/null > gds.log 2>&1
-	$(PYTHON_EXE) tools/layout_png.py build/layout/ldd_core.gds ldd_core doc/ldd_core.png 600
+# committed picture of the drawn core, from the GDS that the extraction writes
+layout-png: extract
+	$(PYTHON_EXE) tools/layout_png.py build/extracted/ldd_core.gds ldd_core doc/ldd_core.png 600
 
 # committed, regenerated only on purpose
 stimulus:

@@ -1,30 +1,12 @@
 load ldd_core -silent
 
-# coordinates in um, on the 5 nm grid
-proc rect {layer args} {
-    set corners {}
-    foreach value $args {
-        lappend corners [format %.3fum [uplevel 1 [list expr $value]]]
-    }
-    box {*}$corners
-    paint $layer
-}
-
-# a rectangle and its mirror image about the centre line
-proc twin {layer x1 y1 x2 y2} {
-    global mid
-    set x1 [uplevel 1 [list expr $x1]]
-    set x2 [uplevel 1 [list expr $x2]]
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer 2*$mid-$x2 $y1 2*$mid-$x1 $y2
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # cell with its lower-left corner at (x, y), turned about its own centre
 proc put {name x y {turn {}}} {
     set grid [expr {round(1.0 / [cif scale out])}]
     select cell $name
     foreach step $turn {$step}
-    set bounds [box values]
     move to [expr {round($x * $grid)}]i [expr {round($y * $grid)}]i
     select clear
 }
@@ -43,24 +25,12 @@ proc pair {left right device x y args} {
     put $right [expr {2 * $mid - $x - $width}] $y sideways
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 1um 0 0 0 c $layer
-    port make
-}
-
-proc via_array {via x1 y1 x2 y2} {
-    rect $via $x1 $y1 $x2 $y2
-}
-
 # switch at the origin; its ports, from its own script
 set switch_width 160.72
 set switch_height 96.6
 set mid [expr {$switch_width / 2}]
 box 0um 0um 0um 0um
 getcell ldd_switch child 0 0 parent 0um 0um
-select cell ldd_switch_0
-select clear
 
 # couplers and snubbers, two units a column, 24.7 um wide; the snubber
 # columns measure 26.56 by 52.6 um and the coupler columns, 26.7 um long

@@ -1,21 +1,6 @@
 load ldd_switch -silent
 
-# coordinates in um, on the 5 nm grid
-proc rect {layer args} {
-    set corners {}
-    foreach value $args {
-        lappend corners [format %.3fum [uplevel 1 [list expr $value]]]
-    }
-    box {*}$corners
-    paint $layer
-}
-
-# a rectangle and its mirror image about the centre line
-proc twin {layer x1 y1 x2 y2} {
-    global width
-    uplevel 1 [list rect $layer $x1 $y1 $x2 $y2]
-    uplevel 1 [list rect $layer "$width-($x2)" $y1 "$width-($x1)" $y2]
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # kit device centred on (x, y)
 proc place {name device x y args} {
@@ -28,12 +13,6 @@ proc place {name device x y args} {
     set grid [expr {round(1.0 / [cif scale out])}]
     move to [expr {round($x * $grid - ([lindex $bounds 2] - [lindex $bounds 0]) / 2)}]i \
         [expr {round($y * $grid - ([lindex $bounds 3] - [lindex $bounds 1]) / 2)}]i
-}
-
-proc pin {name x1 y1 x2 y2} {
-    rect metal3 $x1 $y1 $x2 $y2
-    label $name FreeSans 1um 0 0 0 c metal3
-    port make
 }
 
 set width 160.72
@@ -321,15 +300,15 @@ rect via2 100.2 $yr+0.9 111.8 $yr+1.5
 rect metal3 50.0 0 53.0 9.8
 
 # ports
-pin VDD 100.0 0 112.0 2.0
-pin VSS 2.0 0 14.0 2.0
-pin VLD 50.0 0 53.0 2.0
-pin GP $mid-12 0 $mid-9 2.0
-pin GN $mid+9 0 $mid+12 2.0
-pin TAIL $mid-8 0 $mid+8 2.0
-pin OUTP $mid-21 $height-2.5 $mid-1 $height
-pin OUTN $mid+1 $height-2.5 $mid+21 $height
-pin VCAS 33.1 0 36.1 2.0
+pin VDD metal3 100.0 0 112.0 2.0
+pin VSS metal3 2.0 0 14.0 2.0
+pin VLD metal3 50.0 0 53.0 2.0
+pin GP metal3 $mid-12 0 $mid-9 2.0
+pin GN metal3 $mid+9 0 $mid+12 2.0
+pin TAIL metal3 $mid-8 0 $mid+8 2.0
+pin OUTP metal3 $mid-21 $height-2.5 $mid-1 $height
+pin OUTN metal3 $mid+1 $height-2.5 $mid+21 $height
+pin VCAS metal3 33.1 0 36.1 2.0
 
 writeall force
 quit -noprompt

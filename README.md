@@ -255,7 +255,7 @@ described under Pulse codes.
 |---|---|
 | `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_pulse, and the delay cells ldd_dcell, ldd_dmux, ldd_dint, ldd_dload, ldd_dwidth |
 | `spice/` | ldd_delay, ldd_core and ldd_top, hand-written above the leaves |
-| `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core |
+| `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core, and the drawing procedures the switch and core share |
 | `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
 | `tcl/` | PRBS, stimulus, measurement, ring and bench code |
