@@ -8,34 +8,10 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl} {
 lassign [ldd::bench::signoff_run pattern] corner folder header
 lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
-
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "prbs7"}]
-switch -- $pattern {
-    prbs7 {
-        set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
-        set lead $ldd::timing::lead
-        set count $ldd::timing::period
-    }
-    short {
-        set bits [ldd::prbs::short]
-        set lead 12
-        set count 40
-    }
-    default {
-        puts stderr "pattern: no pattern $pattern"
-        exit 1
-    }
-}
-set deck [file join $folder $pattern.sp]
-set handle [open $deck w]
-puts -nonewline $handle [ldd::bench::deck $root "$pattern at $corner" $header $codes \
-    [file join $root benches stimulus $pattern.sp] [ldd::bench::pattern_run $bits die.txt]]
-close $handle
 
 if {[catch {
-    set cpu [ldd::bench::run $folder $deck die.txt]
-    set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder die.txt]] \
-        $bits $ldd::timing::start $ldd::timing::ui $lead $count]
+    lassign [ldd::bench::run_pattern $root $folder $corner $header $codes $pattern] cpu figures
 } message]} {
     puts stderr "$pattern: $message"
     exit 1

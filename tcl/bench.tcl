@@ -26,6 +26,36 @@ proc ldd::bench::pattern_run {bits file} {
     return [list "save IMONP" "tran 2p $stop 0 2p" "wrdata $file v(IMONP)"]
 }
 
+# bits of a pattern bench as {bits lead count}: prbs7 framed by its own
+# ends, or the short pattern of the sweep
+proc ldd::bench::pattern_bits {pattern} {
+    switch -- $pattern {
+        prbs7 {
+            return [list [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail] \
+                $ldd::timing::lead $ldd::timing::period]
+        }
+        short {
+            return [list [ldd::prbs::short] 12 40]
+        }
+    }
+    error "no pattern $pattern"
+}
+
+# a pattern at the given codes on transistors, in folder; returns its cpu
+# time and the figures of its laser-die current
+proc ldd::bench::run_pattern {root folder corner header codes pattern} {
+    lassign [pattern_bits $pattern] bits lead count
+    set deck [file join $folder $pattern.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [deck $root "$pattern at $corner" $header $codes \
+        [file join $root benches stimulus $pattern.sp] [pattern_run $bits die.txt]]
+    close $handle
+    set cpu [run $folder $deck die.txt]
+    set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder die.txt]] \
+        $bits $ldd::timing::start $ldd::timing::ui $lead $count]
+    return [list $cpu $figures]
+}
+
 # kit's own settings for the combined models, one thread
 proc ldd::bench::spiceinit {folder} {
     set handle [open [file join $folder .spiceinit] w]
