@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/ldd_*.tcl)))))
 
-.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus clean
+.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus treg flow clean
 
 all: netlists layout
 
@@ -99,6 +99,13 @@ crossed: tools netlists layout extract
 	    || echo "$$bench at $$corner: signoff sim exited non-zero (a missed row or a failed run), see $$log" >> $$record; \
 	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
 	done; done; cat $$record
+
+# test register in Icarus, and through the stock OpenROAD flow into build/flow
+treg: tools
+	tclsh benches/treg.tcl
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
