@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/ldd_*.tcl)))))
 
-.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus treg flow clean
+.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus treg flow model-eyes clean
 
 all: netlists layout
 
@@ -99,6 +99,17 @@ crossed: tools netlists layout extract
 	    || echo "$$bench at $$corner: signoff sim exited non-zero (a missed row or a failed run), see $$log" >> $$record; \
 	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
 	done; done; cat $$record
+
+# eyes of the real-number model: prbs7 at tt and prbs15 at its worst corner,
+# into build/model; the model bench runs at every corner
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+model-eyes: tools netlists layout extract
+	@rm -rf build/model; mkdir -p build/model; for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/ldd.toml model --corner $$corner > build/model/$$corner.log 2>&1 \
+	    || echo "model at $$corner: signoff sim exited non-zero, see build/model/$$corner.log"; \
+	  cp -r build/signoff/ldd.sim.model/spec/model/$$corner build/model/ || exit 1; \
+	done; \
+	tclsh tools/model_eyes.tcl build/model "make model-eyes on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
 # test register in Icarus, and through the stock OpenROAD flow into build/flow
 treg: tools

@@ -122,6 +122,17 @@ if {[catch {
     dict set parameters K_SLOW [dict get $slow K_SLOW]
     dict set parameters TAU_SLOW [dict get $slow TAU_SLOW]
 
+    # switch delays trimmed so that the laser current crosses mid-level
+    # when the transistors' does after the long runs
+    set low_ma [expr {1e3 * $laser_low}]
+    set high_ma [expr {1e3 * $laser_high}]
+    lassign [ldd::model::laser_crossings $imon $rise $fall $low_ma $high_ma] transistor_rise transistor_fall
+    lassign [ldd::model::laser_crossings $fit_wave $rise $fall $low_ma $high_ma] model_rise model_fall
+    set trim_rise [expr {$transistor_rise - $model_rise}]
+    set trim_fall [expr {$transistor_fall - $model_fall}]
+    dict set parameters DELAY_RISE [expr {[dict get $parameters DELAY_RISE] + $trim_rise}]
+    dict set parameters DELAY_FALL [expr {[dict get $parameters DELAY_FALL] + $trim_fall}]
+
     # prbs15 eye and prbs7 jitter in the model
     set build_cpu [expr {$build_cpu + [ldd::model::build $root $folder final $parameters]}]
     set lead $ldd::timing::lead
@@ -143,6 +154,7 @@ if {[catch {
 
 puts [format "model at %s: %.0f s of cpu in block runs, %.0f s building the model, %.1f s for prbs15, %.0f s for prbs7 on transistors" \
     $corner $cpu $build_cpu $eye15_cpu $transistor_cpu]
+puts [format "switch delay trims: rise %+.1f ps, fall %+.1f ps" [expr {1e12 * $trim_rise}] [expr {1e12 * $trim_fall}]]
 puts [format "stack: half current at %.3f V, 95%% at %.3f V; kit load resistor %.1f ohm; slow settling %.4f then %.4f of the modulation" \
     [dict get $stack v50] [dict get $stack v95] [dict get $network r_load_kit] [dict get $slow early] [dict get $slow late]]
 dict for {name value} $parameters {

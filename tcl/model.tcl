@@ -436,6 +436,13 @@ proc ldd::model::run {folder name bits arguments} {
     return [list [expr {$user + $system}] $printed]
 }
 
+# time of the laser current's mid-level crossing after each edge
+proc ldd::model::laser_crossings {wave rise fall low high} {
+    set middle [expr {0.5 * ($low + $high)}]
+    return [list [ldd::measure::first_crossing $wave $middle $rise 1] \
+        [ldd::measure::first_crossing $wave $middle $fall -1]]
+}
+
 # slow settling from the laser current after the long runs: the
 # transistors' laser current less the model's without it, in two windows
 # after each edge, as k exp(-t/tau) of the modulation

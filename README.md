@@ -225,8 +225,11 @@ capacitance and the 20 mA bias tee belong to the testbench
 | xschem | netlists of the leaf schematics |
 | Magic 8.3 | the drawn core (`make layout`); signoff runs it and netgen for DRC, LVS and extraction |
 | KLayout (Python module) | the layout picture (`make layout-png`) |
-| tclsh 8.6 | benches, measurement, sweep and tests |
-| gnuplot | the eye plot of `make eye` |
+| tclsh 8.6 | benches, measurement, sweep, the model's parameters and tests |
+| gnuplot | the eye plot of `make eye` and the datasheet's plots |
+| Verilator 5 | the real-number model (`model/`) |
+| Icarus Verilog | the test register's testbench and reset test |
+| OpenROAD flow scripts, Yosys | the test register on sky130hd (`make flow`) |
 | SKY130 (sky130A) | device models under `$PDK_ROOT` |
 
 ## Use
@@ -247,7 +250,11 @@ same command (`.ci/run`):
 Both install the Debian packages they use where these are missing (tclsh,
 gnuplot), so they must run as root on a fresh machine. `make test` runs the
 Tcl tests alone. `make sweep` chooses the pulse codes of every corner, as
-described under Pulse codes.
+described under Pulse codes. `make model-eyes` runs the real-number model
+at every corner and draws its PRBS7 eye at tt and its PRBS15 eye at the
+corner where that eye is lowest into `build/model/`. `make treg` runs the
+test register's testbench in Icarus and `make flow` takes the register
+through the OpenROAD flow into `build/flow/`.
 
 ## Layout of the tree
 
@@ -255,10 +262,13 @@ described under Pulse codes.
 |---|---|
 | `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_pulse, and the delay cells ldd_dcell, ldd_dmux, ldd_dint, ldd_dload, ldd_dwidth |
 | `spice/` | ldd_delay, ldd_core and ldd_top, hand-written above the leaves |
+| `rtl/` | the test register ldd_treg in SystemVerilog |
+| `model/` | the real-number model of the output, pulse and laser loop, and its testbench, in SystemVerilog |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the test register |
 | `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core, and the drawing procedures the switch and core share |
 | `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
-| `tcl/` | PRBS, stimulus, measurement, ring and bench code |
+| `tcl/` | PRBS, stimulus, measurement, ring, bench, model-parameter and flow-report code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
 | `tools/` | eye plot, finger merge of the extracted core, layout picture |
 | `signoff/` | the configurations of the macro (ldd) and of the drawn core (ldd_core), the locked limits and the pending list |
