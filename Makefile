@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/ldd_*.tcl)))))
 
-.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus clean
+.PHONY: all tools netlists layout extract layout-png test check signoff pending eye cosim-png sweep crossed stimulus clean
 
 all: netlists layout
 
@@ -78,6 +78,13 @@ check: test
 eye: tools netlists layout extract
 	signoff sim signoff/ldd.toml prbs7 --corner tt
 	tclsh tools/eye.tcl build/signoff/ldd.sim.prbs7/spec/prbs7/tt/die.txt build/eye_tt.png
+
+# the test-register bench at tt and the committed picture of its run, drawn
+# even when a row misses, though the target then fails
+cosim-png: tools netlists layout extract
+	@status=0; signoff sim signoff/ldd.toml cosim --corner tt || status=1; \
+	tclsh tools/test_pins.tcl build/signoff/ldd.sim.cosim/spec/cosim/tt doc/test_pins.png "make cosim-png" || status=1; \
+	exit $$status
 
 # pulse codes of every corner; each run rewrites its row of benches/pe_codes.csv
 SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot

@@ -1,17 +1,20 @@
 namespace eval ldd::bench {}
 
 # deck around ldd_top: models (header lines), cells, harness, data, codes and
-# the control lines that run it
-proc ldd::bench::deck {root title header codes stimulus control} {
+# the control lines that run it; a deck that drives the test pins itself
+# takes benches/fixture.sp as its harness and leaves their codes out
+proc ldd::bench::deck {root title header codes stimulus control {harness harness.sp}} {
     set lines [list "* $title"]
     lappend lines {*}$header
-    lappend lines ".include [file join $root benches harness.sp]"
+    lappend lines ".include [file join $root benches $harness]"
     foreach file $stimulus {
         lappend lines ".include $file"
     }
     set params {}
     foreach name {modcode dlycode peacode pe_off force_en force_val rep_en} {
-        lappend params "$name=[dict get $codes $name]"
+        if {$harness eq "harness.sp" || [dict exists $codes $name]} {
+            lappend params "$name=[dict get $codes $name]"
+        }
     }
     lappend lines ".param [join $params]"
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set norefvalue"

@@ -279,7 +279,9 @@ proc ldd::measure::read_columns {path count} {
     set text [read $handle]
     close $handle
     set times {}
-    set columns [lrepeat $count {}]
+    for {set index 0} {$index < $count} {incr index} {
+        set columns($index) {}
+    }
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -299,13 +301,17 @@ proc ldd::measure::read_columns {path count} {
         }
         lappend times $time
         for {set index 0} {$index < $count} {incr index} {
-            lset columns $index [concat [lindex $columns $index] [lindex $line $index+1]]
+            lappend columns($index) [lindex $line $index+1]
         }
     }
     if {[llength $times] < 16} {
         error "$path: only [llength $times] points"
     }
-    return [lmap values $columns {list $times $values}]
+    set waves {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend waves [list $times $columns($index)]
+    }
+    return $waves
 }
 
 # largest (kind max) or smallest (kind min) value between from and to, as
