@@ -40,10 +40,10 @@ set ones [list [list $edge_rise $edge_fall] [list $low_end $high_end]]
 
 # data are held low while the register shifts. Forced data toggle from
 # 4 ns after the update, once the forced level has settled. The edges with
-# PE_OFF start 6 ns after it, because turning the pulse stage off moves the
-# couplers and dips the laser current by about 1.7 mA for some 2 ns. The
-# replica's gate line takes about a microsecond to settle after REP_EN, so
-# the run ends 1.5 us after it.
+# PE_OFF start 6 ns after it, because turning the pulse stage off dips the
+# laser current by about 1.7 mA for some 2 ns. REP_EN connects the
+# replica's gates to the bits' bias line VBD, which then takes about a
+# microsecond to recover, so the run ends 1.5 us after it.
 set commands {}
 set schedule {}
 set start [at [expr {$high_end + 2}]]

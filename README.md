@@ -115,6 +115,45 @@ the sweep, and the circuit is that of 02c806d.
 | ff_cold | 3 | 7 | 24.6% | 19.1% | -10 ps |
 | ff_hot | 4 | 7 | 20.6% | 16.7% | +20 ps |
 
+## Test pins
+
+The bench `cosim` (`benches/cosim.tcl`) runs the whole macro on transistors
+at tt with the test register in the loop. It compiles `rtl/ldd_treg.sv` with
+Icarus into its run folder, and ngspice runs the register inside the d_cosim
+code model (`simulation="ivlng"`). TCK, RST_N, SHIFT, UPDATE and SDI come
+from PWL sources through analog-to-digital bridges with a single threshold
+at VDD/2. FORCE_EN, FORCE_VAL, PE_OFF and REP_EN leave through
+digital-to-analog bridges with 100 ps edges and the harness's 1 kohm. TCK
+runs at 1 GHz, and the data are held while the register shifts. In every
+measured window the bench checks that the four pins stand at the levels the
+register was given, and fails otherwise.
+
+After reset the data give one edge each way at MOD 31 and the corner's
+pulse codes, then hold each level for 10 ns. The register then forces the
+current high and then low while the data toggle, turns the pulse stage off
+for one edge each way, and finally sets REP_EN with PE_OFF low again.
+Turning the pulse stage off dips the laser current by 1.7 mA for about
+2 ns. The REP_EN command, which also clears PE_OFF, lifts it by 0.9 mA, and
+the lift decays over about 10 ns. REP_EN connects the replica's gates to
+the bits' bias line VBD, which dips by about 1.2 mV and takes about a
+microsecond to recover. ATEST reaches 90% of its final current 7 ns after
+the update, 99% after 74 ns and 99.9% after 640 ns, so the run ends 1.5 us
+after the update. The step follows the truncation error (trtol 0.03,
+at most 100 ps), and the run took 78 s of CPU.
+
+| row | limit | at tt |
+|---|---|---|
+| forced high against the settled high level (cosim_force_high) | +/-2% of modulation | +0.02% |
+| forced low against the settled low level (cosim_force_low) | +/-2% of modulation | -0.01% |
+| feedthrough while forced (cosim_force_feedthrough) | at most 2% of modulation | 0.20% |
+| overshoot with PE_OFF less overshoot after reset (cosim_pulse_gain) | at least 5 points | 6.44 points (24.66% and 18.22%) |
+| ATEST against modulation/100 (cosim_replica) | +/-5% | -0.48% |
+| ATEST with REP_EN low (cosim_replica_off) | +/-0.5 uA | 0.00003 uA |
+
+The figures and the picture come from `make cosim-png` on commit 16ad8e3.
+
+![test pins at tt](doc/test_pins.png)
+
 ## Design notes
 
 ### Output stack
@@ -226,7 +265,8 @@ capacitance and the 20 mA bias tee belong to the testbench
 | Magic 8.3 | the drawn core (`make layout`); signoff runs it and netgen for DRC, LVS and extraction |
 | KLayout (Python module) | the layout picture (`make layout-png`) |
 | tclsh 8.6 | benches, measurement, sweep and tests |
-| gnuplot | the eye plot of `make eye` |
+| gnuplot | the eye plot of `make eye` and the test-pin picture of `make cosim-png` |
+| Icarus Verilog 13 | the test register inside ngspice (d_cosim), in the bench `cosim` |
 | SKY130 (sky130A) | device models under `$PDK_ROOT` |
 
 ## Use
@@ -247,7 +287,8 @@ same command (`.ci/run`):
 Both install the Debian packages they use where these are missing (tclsh,
 gnuplot), so they must run as root on a fresh machine. `make test` runs the
 Tcl tests alone. `make sweep` chooses the pulse codes of every corner, as
-described under Pulse codes.
+described under Pulse codes. `make cosim-png` runs the bench `cosim` at tt
+again and redraws `doc/test_pins.png`, as described under Test pins.
 
 ## Layout of the tree
 
@@ -260,6 +301,6 @@ described under Pulse codes.
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
 | `tcl/` | PRBS, stimulus, measurement, ring and bench code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | eye plot, finger merge of the extracted core, layout picture |
+| `tools/` | eye plot, finger merge of the extracted core, layout picture, test-pin picture |
 | `signoff/` | the configurations of the macro (ldd) and of the drawn core (ldd_core), the locked limits and the pending list |
 | `doc/` | design review, design failures, floorplan and wire loads, sweep records |
