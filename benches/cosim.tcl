@@ -2,7 +2,7 @@
 # pins driven by ldd_treg running in Icarus inside ngspice (d_cosim): reset
 # and normal data, forced high, forced low, PE_OFF, then REP_EN
 set root [pwd]
-foreach file {measure.tcl stimulus.tcl bench.tcl register.tcl} {
+foreach file {measure.tcl stimulus.tcl timing.tcl bench.tcl register.tcl} {
     source [file join $root tcl $file]
 }
 
@@ -101,7 +101,7 @@ if {![file exists $vvp]} {
 
 set stimulus [file join $folder stimulus.sp]
 set handle [open $stimulus w]
-puts -nonewline $handle [ldd::stimulus::data_sources $bits 0 $ui 50e-12 7]
+puts -nonewline $handle [ldd::stimulus::data_sources $bits 0 $ui $ldd::timing::edge]
 puts -nonewline $handle [ldd::register::netlist [ldd::register::schedule $reset_end $commands $tck] ./ldd_treg.vvp $ramp]
 close $handle
 

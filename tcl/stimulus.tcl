@@ -1,9 +1,9 @@
 namespace eval ldd::stimulus {}
 
 # pwl data sources for dinp_source and dinn_source: high at vdd, low 0.4 V
-# under it, straight ramps whose 20-80% time is edge, bit i from start + i*ui,
-# times rounded to digits significant figures
-proc ldd::stimulus::data_sources {bits start ui edge {digits 4}} {
+# under it, straight ramps whose 20-80% time is edge, bit i from start + i*ui.
+# Times keep seven figures, because four round a 50 ps edge to 48 ps past 10 ns.
+proc ldd::stimulus::data_sources {bits start ui edge} {
     set ramp [expr {$edge / 0.6}]
     set high "{vdd}"
     set low "{vdd-0.4}"
@@ -15,8 +15,8 @@ proc ldd::stimulus::data_sources {bits start ui edge {digits 4}} {
     foreach bit $bits {
         if {$bit != $previous} {
             set boundary [expr {$start + $index * $ui}]
-            set begin [format %.${digits}g [expr {$boundary - $ramp / 2}]]
-            set end [format %.${digits}g [expr {$boundary + $ramp / 2}]]
+            set begin [format %.7g [expr {$boundary - $ramp / 2}]]
+            set end [format %.7g [expr {$boundary + $ramp / 2}]]
             lappend positive $begin [expr {$bit ? $low : $high}] $end [expr {$bit ? $high : $low}]
             lappend negative $begin [expr {$bit ? $high : $low}] $end [expr {$bit ? $low : $high}]
             set previous $bit
