@@ -73,40 +73,39 @@ if {[catch {
     set deck [write_deck $folder core.sp [ldd::model::core_deck "core at $corner" $header $levels $codes $parts]]
     set cpu [expr {$cpu + [ldd::bench::run $folder $deck {}]}]
     set network [ldd::model::network [ldd::model::echoed [file join $folder core.log] \
-        {c_total c_x_cap_coupler c_x_cap_snub r_x_res_snub r_x_res_load h_real h_imag}]]
+        {c_total c_x_cap_coupler c_x_cap_snub r_x_res_snub r_x_res_load h_real h_imag y_real y_imag}]]
 
-    # switch edges and levels
+    # levels, and the switch and pulse currents after each edge as tables
     set imon [dict get $waves imon]
     set cascode [dict get $waves cascode]
     set high [ldd::measure::value_at $cascode $settled_high]
     set low [ldd::measure::value_at $cascode $settled_low]
-    set edges [ldd::model::switch_edges $cascode $rise $fall $high $low]
     set laser_high [expr {1e-3 * [ldd::measure::value_at $imon $settled_high]}]
     set laser_low [expr {1e-3 * [ldd::measure::value_at $imon $settled_low]}]
     set pad_high [ldd::measure::value_at [dict get $waves pad] $settled_high]
-    set held [expr {1 - exp(-($pad_high - [dict get $stack V_STACK]) / [dict get $stack V_KNEE])}]
+    set pad [dict get $waves pad]
+    set switch_rise [ldd::model::switch_table $cascode $pad $rise $high $low $stack $pad_high 1]
+    set switch_fall [ldd::model::switch_table $cascode $pad $fall $high $low $stack $pad_high -1]
+    set pulse_rise [ldd::model::pulse_table $waves $rise $vdd $network]
+    set pulse_fall [ldd::model::pulse_table $waves $fall $vdd $network]
+    set tables [file join $folder edges.txt]
+    ldd::model::write_tables $tables [list $switch_rise $switch_fall $pulse_rise $pulse_fall]
 
-    # pulse current, opposite on the two edges
-    set pulse_rise [ldd::model::pulse_edge $waves $rise $vdd $network]
-    set pulse_fall [ldd::model::pulse_edge $waves $fall $vdd $network]
-    if {[dict get $pulse_rise sign] == [dict get $pulse_fall sign]} {
-        error "the pulse moves the coupler node the same way on both edges"
-    }
+    # what the tables hold, for the record
+    set table_from $ldd::model::table_from
+    set marks ""
+    catch {
+        set marks [list [ldd::model::edge_marks $switch_rise $table_from 1e-12 1] \
+            [ldd::model::edge_marks $switch_fall $table_from 1e-12 -1] \
+            [ldd::model::pulse_marks $pulse_rise] [ldd::model::pulse_marks $pulse_fall]]
+    } marks_fault
 
     set parameters [dict create \
-        I_DAC [expr {($laser_high - $laser_low) / $held}] \
+        I_DAC [expr {($laser_high - $laser_low) / [ldd::model::compliance_at $stack $pad_high]}] \
         I_OFF [expr {$laser_low - [dict get $laser I_BIAS]}] \
         V_STACK [dict get $stack V_STACK] V_KNEE [dict get $stack V_KNEE] \
-        K_SLOW 0.0 TAU_SLOW 1e-9 \
-        I_PULSE [expr {0.5 * ([dict get $pulse_rise amplitude] + [dict get $pulse_fall amplitude])}] \
-        POLARITY [dict get $pulse_rise sign] \
-        PULSE_RISE [dict get $pulse_rise start] PULSE_FALL [dict get $pulse_fall start] \
-        WIDTH_RISE [dict get $pulse_rise width] WIDTH_FALL [dict get $pulse_fall width] \
-        TAU_PULSE [expr {0.5 * ([dict get $pulse_rise tau] + [dict get $pulse_fall tau])}]]
-    foreach name {DELAY_RISE DELAY_FALL TAU_RISE TAU_FALL A_TAIL TAU_TAIL} {
-        dict set parameters $name [dict get $edges $name]
-    }
-    foreach name {C_OUT R_SNUB C_SNUB C_COUPLER R_LOAD C_LOAD} {
+        K_SLOW 0.0 TAU_SLOW 1e-9]
+    foreach name {C_OUT C_LOSS R_LOSS R_SNUB C_SNUB C_COUPLER R_LOAD C_LOAD} {
         dict set parameters $name [dict get $network $name]
     }
     dict set parameters VDD $vdd
@@ -115,26 +114,15 @@ if {[catch {
     set parameters [dict merge $parameters $laser]
 
     # slow settling: the model without it against the transistors' step
-    set build_cpu [ldd::model::build $root $folder fit $parameters]
+    set build_cpu [ldd::model::build $root $folder fit $parameters $tables]
     lassign [ldd::model::run $folder fit $bits [list +start=[expr {round($start * 1e12)}] +ui=[expr {round($ui * 1e12)}] +wave=wave.txt]] fit_cpu
     set fit_wave [ldd::measure::read_wave [file join $folder fit wave.txt]]
     set slow [ldd::model::slow_settling $imon $fit_wave [list $rise 1 $fall -1] [expr {1e3 * ($laser_high - $laser_low)}]]
     dict set parameters K_SLOW [dict get $slow K_SLOW]
     dict set parameters TAU_SLOW [dict get $slow TAU_SLOW]
 
-    # switch delays trimmed so that the laser current crosses mid-level
-    # when the transistors' does after the long runs
-    set low_ma [expr {1e3 * $laser_low}]
-    set high_ma [expr {1e3 * $laser_high}]
-    lassign [ldd::model::laser_crossings $imon $rise $fall $low_ma $high_ma] transistor_rise transistor_fall
-    lassign [ldd::model::laser_crossings $fit_wave $rise $fall $low_ma $high_ma] model_rise model_fall
-    set trim_rise [expr {$transistor_rise - $model_rise}]
-    set trim_fall [expr {$transistor_fall - $model_fall}]
-    dict set parameters DELAY_RISE [expr {[dict get $parameters DELAY_RISE] + $trim_rise}]
-    dict set parameters DELAY_FALL [expr {[dict get $parameters DELAY_FALL] + $trim_fall}]
-
     # prbs15 eye and prbs7 jitter in the model
-    set build_cpu [expr {$build_cpu + [ldd::model::build $root $folder final $parameters]}]
+    set build_cpu [expr {$build_cpu + [ldd::model::build $root $folder final $parameters $tables]}]
     set lead $ldd::timing::lead
     set timing [list +start=[expr {round($start * 1e12)}] +ui=[expr {round($ui * 1e12)}]]
     set prbs15 [ldd::prbs::framed [ldd::prbs::prbs15] $lead $ldd::timing::trail]
@@ -154,7 +142,21 @@ if {[catch {
 
 puts [format "model at %s: %.0f s of cpu in block runs, %.0f s building the model, %.1f s for prbs15, %.0f s for prbs7 on transistors" \
     $corner $cpu $build_cpu $eye15_cpu $transistor_cpu]
-puts [format "switch delay trims: rise %+.1f ps, fall %+.1f ps" [expr {1e12 * $trim_rise}] [expr {1e12 * $trim_fall}]]
+if {$marks eq ""} {
+    puts "edge tables hold no clean edge to describe: $marks_fault"
+} else {
+    lassign $marks marks_rise marks_fall lift_rise lift_fall
+    puts [format "switch current: half height %.1f ps after a rising data edge and %.1f ps after a falling one, 20-80%% in %.1f and %.1f ps, overshoot %.1f%% on the rise" \
+        [expr {1e12 * [dict get $marks_rise t50]}] [expr {1e12 * [dict get $marks_fall t50]}] \
+        [expr {1e12 * [dict get $marks_rise span]}] [expr {1e12 * [dict get $marks_fall span]}] [expr {100 * [dict get $marks_rise peak]}]]
+    foreach {name lift} [list rise $lift_rise fall $lift_fall] {
+        puts [format "pulse after a %s: %.2f mA, %s the coupler node, from %.1f ps for %.1f ps" $name \
+            [expr {1e3 * [dict get $lift amplitude]}] [expr {[dict get $lift sign] > 0 ? "lifting" : ([dict get $lift sign] < 0 ? "lowering" : "not moving")}] \
+            [expr {1e12 * [dict get $lift start]}] [expr {1e12 * [dict get $lift width]}]]
+    }
+}
+puts [format "output: %.0f fF at 10 MHz, %.0f fF and %.3f mS at 2 GHz" [expr {1e15 * [dict get $network c_low]}] \
+    [expr {1e15 * [dict get $network c_2g]}] [expr {1e3 * [dict get $network g_2g]}]]
 puts [format "stack: half current at %.3f V, 95%% at %.3f V; kit load resistor %.1f ohm; slow settling %.4f then %.4f of the modulation" \
     [dict get $stack v50] [dict get $stack v95] [dict get $network r_load_kit] [dict get $slow early] [dict get $slow late]]
 dict for {name value} $parameters {

@@ -34,7 +34,9 @@ a circuit existed.
      - breaks the function
      - The stack must carry the full current down to the dip of the damped
        design with the off side still off. The model must carry the limit.
-     - ring bench (pad minimum), bias bench, model agreement (not built)
+     - ring bench (pad minimum, ring_sag), bias bench, and the model bench,
+       whose switch current falls with the pad as the stack's measured
+       current does (model_dj_agreement)
    * - R3
      - A bulk-at-ground cascode at ss_cold has a threshold of 1.17 to 1.25 V,
        so a VCAS of 2.2 V leaves too little overdrive, and at ff_hot the
@@ -84,10 +86,10 @@ a circuit existed.
        reads them on the extracted core. A routed core with 0.2 pF more at
        OUTP would move jitter without failing any row.
      - breaks sign-off once the core is drawn
-     - Not built yet. When ldd_core is drawn, it gets its own configuration
-       of kind analog (DRC, LVS, extracted simulation) and every transistor
-       bench simulates the extracted core.
-     - pending list (drawn core)
+     - ldd_core is drawn and has its own configuration of kind analog (DRC,
+       LVS), and every whole-circuit bench simulates its extracted netlist.
+     - ``signoff run signoff/ldd_core.toml``; every bench of
+       ``signoff/ldd.toml`` on the extracted core
    * - S2
      - Through the coupler, the ring drives the pulse stage's load node
        above VDD (about 2.4 V at ff_cold), so pulse devices whose drains sit
@@ -111,16 +113,18 @@ a circuit existed.
      - Nothing measures that both outputs see equal coupling capacitance; a
        longer PN route could add 100 fF unseen.
      - breaks a requirement once the core is drawn
-     - Not built yet. The drawn core gets a row comparing extracted P to
-       OUTP and PN to OUTN capacitance.
-     - pending list (coupling balance)
+     - The drawn core has a row comparing the extracted P to OUTP and PN to
+       OUTN capacitance.
+     - coupling_balance in ``signoff/ldd_core.toml``
    * - S5
      - Forcing the data is never run on the analog macro, so swapped force
        outputs or data feedthrough would pass every bench.
      - breaks the production test
      - The swing bench sets FORCE_EN with FORCE_VAL 0 and 1 while the data
-       toggle.
-     - swing bench (forced levels and ripple at every corner)
+       toggle, and the cosim bench sets every test pin through the test
+       register in d_cosim.
+     - swing bench (forced levels and ripple at every corner); cosim bench
+       at tt (cosim rows)
 
 Review of the first cut
 -----------------------
@@ -258,13 +262,9 @@ Review of the revised plan
 Status
 ------
 
-The first-cut circuit was run through every covering bench at the five
-corners, and then the revised circuit (replica-referred stack, DAC switched
-in its drains, interpolated delay line, pulse stage opposing the overshoot,
-separate snubbers). In the sign-off run on the revised circuit every row that
-covers R1 to R8, S2, S3, S5, C1 to C5 and D1 to D5 is met at the five corners
-on the schematic, except the pulse gain of C1 at ff_hot (3.8 points against
-5), which stands in ``signoff/pending`` with its three attempts. C6 was run as
-``make eye`` and ``make check`` in a fresh clone with an empty HOME. C7 is
-covered by the wire loads in the schematics. S1 and S4 wait for the drawn
-core.
+Every row that covers R1 to R8, S1 to S5, C1 to C7 and D1 to D5 is run in
+``signoff run`` at the five corners on the extracted core, except the pulse
+gain of C1 at ff_hot, which stands in ``signoff/pending`` with its three
+attempts. C6 is run as ``make eye`` and ``make check`` in a fresh clone with
+an empty HOME. The model bench covers the compliance part of R2 at every
+corner.

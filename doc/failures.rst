@@ -511,8 +511,49 @@ Overshoot 20.1% at ff_cold on the extracted core
    (89.6 ps), and 19.13% with 2.7 pF couplers and stage 3 at 7.6 mA into
    92 ohm (89.0 ps). The last is built; it costs 0.7 mW.
 
+Real-number model
+-----------------
+
+The model bench runs at every corner, and the figures below are from
+``signoff sim signoff/ldd.toml model`` at the corner named.
+
+Overshoot of 3% against 19% at tt
+   The first model shaped the switch current as a three-pole edge fitted to
+   the cascode's 20-80% time. The laser current then overshot by 3% where the
+   transistors gave 19%, because the cascode's channel current itself
+   overshoots by 19% on a rising edge: the tail node recovers after the
+   crossing and its charge flows through the side that is on. The model now
+   adds that charge as a first-order lag of the steered share, fitted to the
+   area and peak of the measured overshoot (0.86 of the share with 75 ps at
+   tt), and the laser current's overshoot agrees within about 1 point.
+
+Stack never at half current
+   The compliance run pulled the pad down to 0.3 V, where the stack still
+   carried 72% of its current, so no 50% point was found. The pad is now
+   pulled to 0 V.
+
+Jitter 8.4 ps under the transistors' at ff_cold
+   With every parameter read from the block runs, the model's rising and
+   falling mid-level crossings after long runs lay 1.4 ps early and 5.7 ps
+   late against the transistors', so its duty-cycle distortion and its
+   jitter came out low (14.3 against 22.7 ps at ff_cold, 20.6 against
+   24.2 ps at tt). The switch delays are now trimmed by those two offsets,
+   read from the long-run step, and the gaps fell to 0.6 and 2.1 ps. At
+   ss_hot the trim moved the other way (9.4 ps after it, 0.2 ps before),
+   because after an isolated bit the model's ring crosses mid-level about
+   10 ps further from the centre than the transistors' does. The model
+   rings a little longer after the overshoot than the transistors, which is
+   not explained yet.
+
 Benches and measurement
 -----------------------
+
+Data edges of 48 ps
+   The data sources wrote their times to four figures, so past 10 ns a 50 ps
+   edge became 48 ps, and before it 50.4 ps. Times now keep seven figures.
+   The PRBS7 fall at ff_hot moved from 89.76 to 89.84 ps. The sweep records
+   and the codes in ``benches/pe_codes.csv`` were made with the rounded
+   edges.
 
 Waveform cut short
    ``option interp`` with a 0.5 ps step gave a die-current file that stopped

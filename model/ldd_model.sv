@@ -4,31 +4,19 @@
 // Runge-Kutta step of STEP seconds on every rising edge of clk; data is the
 // bit that the laser current should follow, changed on a clk edge
 module ldd_model #(
-    // switch current
+    // switch current and pulse current after a data edge, from tables
+    parameter string EDGE_FILE = "edges.txt",
     parameter real I_DAC = 31.0e-3,
     parameter real I_OFF = 0.0,
-    parameter real DELAY_RISE = 150.0e-12,
-    parameter real DELAY_FALL = 150.0e-12,
-    parameter real TAU_RISE = 25.0e-12,
-    parameter real TAU_FALL = 25.0e-12,
-    parameter real A_TAIL = 0.0,
-    parameter real TAU_TAIL = 100.0e-12,
     parameter real V_STACK = 0.5,
     parameter real V_KNEE = 0.1,
     parameter real K_SLOW = 0.0,
     parameter real TAU_SLOW = 1.0e-9,
 
-    // pulse current into the coupler node
-    parameter real I_PULSE = 4.0e-3,
-    parameter real POLARITY = 1.0,
-    parameter real PULSE_RISE = 200.0e-12,
-    parameter real PULSE_FALL = 200.0e-12,
-    parameter real WIDTH_RISE = 150.0e-12,
-    parameter real WIDTH_FALL = 150.0e-12,
-    parameter real TAU_PULSE = 15.0e-12,
-
     // output network
     parameter real C_OUT = 0.4e-12,
+    parameter real R_LOSS = 1.0e3,
+    parameter real C_LOSS = 0.0,
     parameter real R_SNUB = 150.0,
     parameter real C_SNUB = 2.5e-12,
     parameter real C_COUPLER = 2.7e-12,
@@ -66,18 +54,24 @@ module ldd_model #(
         real v_load;
         real i_bead;
         real v_bias;
-        real tail;
         real slow;
+        real v_loss;
     } state_t;
 
     localparam real BOLTZMANN_Q = 8.617333e-5;
     localparam real T_NOMINAL = 300.15;
     localparam real T_DIE = TEMP + 273.15;
     localparam real V_THERMAL = BOLTZMANN_Q * T_DIE;
-    localparam int EDGES = 8;
+    localparam int EDGES = 16;
+    localparam int TABLE = 4301;
+    localparam real TABLE_FROM = -300.0e-12;
+    localparam real TABLE_STEP = 1.0e-12;
 
     // ngspice's default diode temperature law (EG 1.11, XTI 3)
     real is_die;
+
+    // rising share, falling share, pulse current after a rise, after a fall
+    real tables[4][TABLE];
 
     state_t x;
     real now;
@@ -87,40 +81,36 @@ module ldd_model #(
     int edge_count;
     logic last_data;
 
-    // three equal poles, placed so that the step is at half height at zero
-    function automatic real edge_shape(real u, real tau);
-        real y;
-        y = u / tau + 2.6741;
-        if (y <= 0.0) return 0.0;
-        if (y > 40.0) return 1.0;
-        return 1.0 - $exp(-y) * (1.0 + y + 0.5 * y * y);
+    function automatic real lookup(int column, real u);
+        real position;
+        int k;
+        position = (u - TABLE_FROM) / TABLE_STEP;
+        if (position <= 0.0) return tables[column][0];
+        if (position >= TABLE - 1) return tables[column][TABLE - 1];
+        k = int'($floor(position));
+        return tables[column][k] + (position - k) * (tables[column][k + 1] - tables[column][k]);
     endfunction
 
+    // steered share: each data edge adds its measured step
     function automatic real share(real t);
         real s;
         s = base;
         for (int k = 0; k < edge_count; k++) begin
             if (edge_sign[k] > 0.0)
-                s += edge_shape(t - edge_time[k] - DELAY_RISE, TAU_RISE);
+                s += lookup(0, t - edge_time[k]);
             else
-                s -= edge_shape(t - edge_time[k] - DELAY_FALL, TAU_FALL);
+                s -= 1.0 - lookup(1, t - edge_time[k]);
         end
         return s;
     endfunction
 
-    // pulse window, signed by the laser edge that fired it
-    function automatic real window(real t);
-        real w;
-        real start;
-        real width;
-        w = 0.0;
-        for (int k = 0; k < edge_count; k++) begin
-            start = edge_time[k] + (edge_sign[k] > 0.0 ? PULSE_RISE : PULSE_FALL);
-            width = edge_sign[k] > 0.0 ? WIDTH_RISE : WIDTH_FALL;
-            w += edge_sign[k] * (edge_shape(t - start, TAU_PULSE)
-                                 - edge_shape(t - start - width, TAU_PULSE));
-        end
-        return w;
+    // current the pulse pairs add to the coupler node
+    function automatic real pulse(real t);
+        real i;
+        i = 0.0;
+        for (int k = 0; k < edge_count; k++)
+            i += lookup(edge_sign[k] > 0.0 ? 2 : 3, t - edge_time[k]);
+        return i;
     endfunction
 
     // stack compliance: the current falls once the pad drops under its need
@@ -129,11 +119,8 @@ module ldd_model #(
         return 1.0 - $exp(-(v - V_STACK) / V_KNEE);
     endfunction
 
-    // the tail's charge after a crossing flows through the side that is on
-    function automatic real switch_current(real s, real tail, real slow, real v);
-        real steered;
-        steered = s * (1.0 + A_TAIL * ((s > tail) ? s - tail : tail - s));
-        return I_OFF + I_DAC * compliance(v) * (steered - K_SLOW * (s - slow));
+    function automatic real switch_current(real s, real slow, real v);
+        return I_OFF + I_DAC * compliance(v) * (s - K_SLOW * (s - slow));
     endfunction
 
     function automatic real diode_voltage(real i);
@@ -149,18 +136,20 @@ module ldd_model #(
         real i_switch;
         real i_snub;
         real i_into_bead;
+        real i_loss;
         real pad_sum;
         real load_sum;
         real det;
 
         share_now = share(t);
-        i_switch = switch_current(share_now, s.tail, s.slow, s.v_out);
+        i_switch = switch_current(share_now, s.slow, s.v_out);
         i_snub = (s.v_out - s.v_snub - VDD) / R_SNUB;
         i_into_bead = s.i_bead + (s.v_out - s.v_bias) / R_BEAD;
+        i_loss = (C_LOSS > 0.0) ? (s.v_out - s.v_loss) / R_LOSS : 0.0;
 
         // pad and coupler node share the coupler's current
-        pad_sum = s.i_laser - i_switch - i_snub - i_into_bead;
-        load_sum = -s.v_load / R_LOAD + POLARITY * I_PULSE * window(t);
+        pad_sum = s.i_laser - i_switch - i_snub - i_into_bead - i_loss;
+        load_sum = -s.v_load / R_LOAD + pulse(t);
         det = (C_OUT + C_PAD) * C_LOAD + C_COUPLER * (C_OUT + C_PAD + C_LOAD);
         d.v_out = (pad_sum * (C_LOAD + C_COUPLER) + C_COUPLER * load_sum) / det;
         d.v_load = (load_sum * (C_OUT + C_PAD + C_COUPLER) + C_COUPLER * pad_sum) / det;
@@ -169,8 +158,8 @@ module ldd_model #(
         d.v_snub = i_snub / C_SNUB;
         d.i_bead = (s.v_out - s.v_bias) / L_BEAD;
         d.v_bias = (i_into_bead - I_BIAS) / C_BIAS;
-        d.tail = (share_now - s.tail) / TAU_TAIL;
         d.slow = (share_now - s.slow) / TAU_SLOW;
+        d.v_loss = (C_LOSS > 0.0) ? i_loss / C_LOSS : 0.0;
         return d;
     endfunction
 
@@ -182,8 +171,8 @@ module ldd_model #(
         r.v_load = s.v_load + h * d.v_load;
         r.i_bead = s.i_bead + h * d.i_bead;
         r.v_bias = s.v_bias + h * d.v_bias;
-        r.tail = s.tail + h * d.tail;
         r.slow = s.slow + h * d.slow;
+        r.v_loss = s.v_loss + h * d.v_loss;
         return r;
     endfunction
 
@@ -201,8 +190,8 @@ module ldd_model #(
         s.v_load = 0.0;
         s.i_bead = I_BIAS;
         s.v_bias = s.v_out;
-        s.tail = bit_value;
         s.slow = bit_value;
+        s.v_loss = s.v_out;
         return s;
     endfunction
 
@@ -213,6 +202,17 @@ module ldd_model #(
     endfunction
 
     initial begin
+        int handle;
+        real time_ps;
+        handle = $fopen(EDGE_FILE, "r");
+        if (handle == 0) $fatal(1, "cannot read %s", EDGE_FILE);
+        for (int k = 0; k < TABLE; k++) begin
+            if ($fscanf(handle, "%f %f %f %f %f", time_ps, tables[0][k], tables[1][k],
+                        tables[2][k], tables[3][k]) != 5)
+                $fatal(1, "%s: line %0d is not five numbers", EDGE_FILE, k + 1);
+        end
+        $fclose(handle);
+
         is_die = DIODE_IS * $exp((T_DIE / T_NOMINAL - 1.0) * 1.11 / (DIODE_N * V_THERMAL))
                  * $pow(T_DIE / T_NOMINAL, 3.0 / DIODE_N);
         now = 0.0;
@@ -253,8 +253,8 @@ module ldd_model #(
         x.v_load += STEP / 6.0 * (k1.v_load + 2.0 * k2.v_load + 2.0 * k3.v_load + k4.v_load);
         x.i_bead += STEP / 6.0 * (k1.i_bead + 2.0 * k2.i_bead + 2.0 * k3.i_bead + k4.i_bead);
         x.v_bias += STEP / 6.0 * (k1.v_bias + 2.0 * k2.v_bias + 2.0 * k3.v_bias + k4.v_bias);
-        x.tail += STEP / 6.0 * (k1.tail + 2.0 * k2.tail + 2.0 * k3.tail + k4.tail);
         x.slow += STEP / 6.0 * (k1.slow + 2.0 * k2.slow + 2.0 * k3.slow + k4.slow);
+        x.v_loss += STEP / 6.0 * (k1.v_loss + 2.0 * k2.v_loss + 2.0 * k3.v_loss + k4.v_loss);
         now += STEP;
 
         i_die = x.i_laser;

@@ -4,8 +4,10 @@ namespace eval ldd::model {
     variable rise_index 8
     variable fall_index 28
 
-    # 20-80% time of three equal poles, in time constants
-    variable poles_20_80 2.7438
+    # edge tables run from 300 ps ahead of a data edge to 4 ns after it, so
+    # that a slow edge still settles inside them
+    variable table_from -300e-12
+    variable window 4e-9
 
     # the model's files, in the order verilator reads them
     variable sources {model/ldd_model.sv model/ldd_model_tb.sv}
@@ -184,6 +186,9 @@ proc ldd::model::core_deck {title header levels codes parts} {
     lappend lines "ac lin 1 1g 1g"
     lappend lines "let h_real = real(v(xcore.p))" "let h_imag = imag(v(xcore.p))"
     lappend lines {echo "h_real = $&h_real"} {echo "h_imag = $&h_imag"}
+    lappend lines "ac lin 1 2g 2g"
+    lappend lines "let y_real = -real(i(voutp))" "let y_imag = -imag(i(voutp))"
+    lappend lines {echo "y_real = $&y_real"} {echo "y_imag = $&y_imag"}
     lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -201,15 +206,19 @@ proc ldd::model::echoed {path names} {
 }
 
 # network of the output from the core run: coupler node load from its
-# transfer at 1 GHz, with the coupler's own capacitance
+# transfer at 1 GHz, with the coupler's own capacitance; then the rest of
+# the output's admittance, the whole of it at 10 MHz and its real and
+# imaginary parts at 2 GHz, as a capacitance beside a series RC that holds
+# what the capacitance loses at 2 GHz
 proc ldd::model::network {values} {
     set c_coupler [dict get $values c_x_cap_coupler]
     set c_snub [dict get $values c_x_cap_snub]
-    set c_out [expr {[dict get $values c_total] - $c_coupler - $c_snub}]
+    set r_snub [dict get $values r_x_res_snub]
+    set c_low [expr {[dict get $values c_total] - $c_coupler - $c_snub}]
+
     set omega [expr {2 * acos(-1) * 1e9}]
     set hr [dict get $values h_real]
     set hi [dict get $values h_imag]
-    # load admittance j w cc (1 - h) / h
     set magnitude [expr {$hr * $hr + $hi * $hi}]
     set one_minus_real [expr {1 - $hr}]
     set one_minus_imag [expr {-$hi}]
@@ -217,12 +226,51 @@ proc ldd::model::network {values} {
     set quotient_imag [expr {($one_minus_imag * $hr - $one_minus_real * $hi) / $magnitude}]
     set conductance [expr {-$omega * $c_coupler * $quotient_imag}]
     set c_load [expr {$c_coupler * $quotient_real}]
-    if {$c_out <= 0 || $conductance <= 0 || $c_load <= 0} {
-        error "output network does not fit: c_out $c_out, load conductance $conductance, c_load $c_load"
+    if {$c_low <= 0 || $conductance <= 0 || $c_load <= 0} {
+        error "output network does not fit: c_out $c_low, load conductance $conductance, c_load $c_load"
     }
-    return [dict create C_OUT $c_out C_SNUB $c_snub C_COUPLER $c_coupler \
-        R_SNUB [dict get $values r_x_res_snub] R_LOAD [expr {1.0 / $conductance}] C_LOAD $c_load \
-        r_load_kit [dict get $values r_x_res_load]]
+    set r_load [expr {1.0 / $conductance}]
+
+    # residual admittance at 2 GHz, snubber and coupler branch taken out
+    set omega [expr {2 * acos(-1) * 2e9}]
+    set snub [admittance_series $r_snub 0.0 $c_snub $omega]
+    set load [admittance_parallel $r_load $c_load $omega]
+    set coupler [admittance_series_load $c_coupler $load $omega]
+    set g_rest [expr {[dict get $values y_real] - [lindex $snub 0] - [lindex $coupler 0]}]
+    set c_rest [expr {([dict get $values y_imag] - [lindex $snub 1] - [lindex $coupler 1]) / $omega}]
+    set lost [expr {$c_low - $c_rest}]
+    if {$lost <= 0 || $g_rest <= 0} {
+        set c_loss 0.0
+        set r_loss 1e3
+    } else {
+        set u [expr {($omega * $lost / $g_rest) ** 2}]
+        set c_loss [expr {$lost * (1 + $u) / $u}]
+        set r_loss [expr {sqrt($u) / ($omega * $c_loss)}]
+    }
+    return [dict create C_OUT [expr {$c_low - $c_loss}] C_LOSS $c_loss R_LOSS $r_loss \
+        C_SNUB $c_snub C_COUPLER $c_coupler R_SNUB $r_snub R_LOAD $r_load C_LOAD $c_load \
+        r_load_kit [dict get $values r_x_res_load] c_low $c_low c_2g $c_rest g_2g $g_rest]
+}
+
+# admittance {real imag} of r in series with c (and l, here none)
+proc ldd::model::admittance_series {r l c omega} {
+    set x [expr {$omega * $l - 1.0 / ($omega * $c)}]
+    set d [expr {$r * $r + $x * $x}]
+    return [list [expr {$r / $d}] [expr {-$x / $d}]]
+}
+
+proc ldd::model::admittance_parallel {r c omega} {
+    return [list [expr {1.0 / $r}] [expr {$omega * $c}]]
+}
+
+# a capacitor in series with a load given as an admittance {real imag}
+proc ldd::model::admittance_series_load {c load omega} {
+    lassign $load g b
+    set d [expr {$g * $g + $b * $b}]
+    set z_real [expr {$g / $d}]
+    set z_imag [expr {-$b / $d - 1.0 / ($omega * $c)}]
+    set e [expr {$z_real * $z_real + $z_imag * $z_imag}]
+    return [list [expr {$z_real / $e}] [expr {-$z_imag / $e}]]
 }
 
 # sampled wave on a uniform grid
@@ -248,24 +296,8 @@ proc ldd::model::list_crossing {values level from step direction} {
     error "no crossing of $level"
 }
 
-# normalised switch current after one edge at time zero, on a grid from
-# -300 ps: three-pole share s, tail recovery z lagging it by tau_tail, and
-# the on side's share of the tail's charge, s (1 + a |s - z|)
-proc ldd::model::edge_response {direction tau a tau_tail step} {
-    set decay [expr {1.0 - exp(-$step / $tau_tail)}]
-    set z [expr {$direction > 0 ? 0.0 : 1.0}]
-    set response {}
-    for {set t -300e-12} {$t <= 1000e-12} {set t [expr {$t + $step}]} {
-        set y [expr {$t / $tau + 2.6741}]
-        set rising [expr {$y <= 0 ? 0.0 : ($y > 40 ? 1.0 : 1.0 - exp(-$y) * (1.0 + $y + 0.5 * $y * $y))}]
-        set s [expr {$direction > 0 ? $rising : 1.0 - $rising}]
-        lappend response [expr {$s * (1.0 + $a * abs($s - $z))}]
-        set z [expr {$z + ($s - $z) * $decay}]
-    }
-    return $response
-}
-
-# 20, 50 and 80% times, peak and overshoot area of a normalised edge
+# 20, 50 and 80% times of a normalised edge, and the peak and area of its
+# overshoot in the nanosecond after half height
 proc ldd::model::edge_marks {values from step direction} {
     if {$direction > 0} {
         set t20 [list_crossing $values 0.2 $from $step 1]
@@ -280,7 +312,7 @@ proc ldd::model::edge_marks {values from step direction} {
     set area 0.0
     set time $from
     foreach value $values {
-        if {$time > $t50 && $value > 1.0} {
+        if {$time > $t50 && $time < $t50 + 1e-9 && $value > 1.0} {
             set peak [expr {max($peak, $value - 1.0)}]
             set area [expr {$area + ($value - 1.0) * $step}]
         }
@@ -289,65 +321,50 @@ proc ldd::model::edge_marks {values from step direction} {
     return [dict create t20 $t20 t50 $t50 t80 $t80 span [expr {$t80 - $t20}] peak $peak area $area]
 }
 
-# switch edges from the on-side stack current: the tail's charge from the
-# rising edge's overshoot, then each edge's time constant and its delay
-# from the data edge to half height
-proc ldd::model::switch_edges {cascode rise fall high low} {
-    variable poles_20_80
-    set step 0.5e-12
-    set swing [expr {$high - $low}]
-    set marks [dict create]
-    foreach {name boundary direction} [list rise $rise 1 fall $fall -1] {
-        set values [lmap value [grid $cascode [expr {$boundary - 300e-12}] [expr {$boundary + 1000e-12}] $step] {
-            expr {($value - $low) / $swing}
-        }]
-        dict set marks $name [edge_marks $values [expr {$boundary - 300e-12}] $step $direction]
+# the last 300 ps of a table blended into its final value, so that an edge
+# folded into the model's base leaves no step
+proc ldd::model::settle_end {values final} {
+    set count [llength $values]
+    set blend 300
+    for {set k [expr {$count - $blend}]} {$k < $count} {incr k} {
+        set weight [expr {double($k - ($count - $blend)) / ($blend - 1)}]
+        lset values $k [expr {(1 - $weight) * [lindex $values $k] + $weight * $final}]
     }
-    set rise_marks [dict get $marks rise]
-    set fall_marks [dict get $marks fall]
-
-    set tau_rise [expr {[dict get $rise_marks span] / $poles_20_80}]
-    set tau_fall [expr {[dict get $fall_marks span] / $poles_20_80}]
-    set a 0.0
-    set tau_tail 100e-12
-    for {set pass 0} {$pass < 3} {incr pass} {
-        # tail charge: area and peak of the rising overshoot
-        set best ""
-        if {[dict get $rise_marks area] > 0} {
-            for {set candidate 10e-12} {$candidate <= 400e-12} {set candidate [expr {$candidate + 5e-12}]} {
-                set unit [edge_marks [edge_response 1 $tau_rise 1.0 $candidate $step] -300e-12 $step 1]
-                if {[dict get $unit area] <= 0} continue
-                set scale [expr {[dict get $rise_marks area] / [dict get $unit area]}]
-                set trial [edge_marks [edge_response 1 $tau_rise $scale $candidate $step] -300e-12 $step 1]
-                set error [expr {abs([dict get $trial peak] - [dict get $rise_marks peak])}]
-                if {$best eq "" || $error < [lindex $best 0]} {
-                    set best [list $error $scale $candidate]
-                }
-            }
-        }
-        if {$best ne ""} {lassign $best -> a tau_tail}
-
-        # time constants that give the measured 20-80% times
-        set model_rise [edge_marks [edge_response 1 $tau_rise $a $tau_tail $step] -300e-12 $step 1]
-        set model_fall [edge_marks [edge_response -1 $tau_fall $a $tau_tail $step] -300e-12 $step -1]
-        set tau_rise [expr {$tau_rise * [dict get $rise_marks span] / [dict get $model_rise span]}]
-        set tau_fall [expr {$tau_fall * [dict get $fall_marks span] / [dict get $model_fall span]}]
-    }
-    set model_rise [edge_marks [edge_response 1 $tau_rise $a $tau_tail $step] -300e-12 $step 1]
-    set model_fall [edge_marks [edge_response -1 $tau_fall $a $tau_tail $step] -300e-12 $step -1]
-    return [dict create TAU_RISE $tau_rise TAU_FALL $tau_fall A_TAIL $a TAU_TAIL $tau_tail \
-        DELAY_RISE [expr {[dict get $rise_marks t50] - $rise - [dict get $model_rise t50]}] \
-        DELAY_FALL [expr {[dict get $fall_marks t50] - $fall - [dict get $model_fall t50]}] \
-        overshoot [dict get $rise_marks peak] model_overshoot [dict get $model_rise peak]]
+    return $values
 }
 
-# pulse current of the pairs, from the coupler node's KCL; its change from
-# the settled current, signed so that positive lifts the node
-proc ldd::model::pulse_edge {waves boundary vdd network} {
-    variable poles_20_80
+# on-side stack current after a data edge on the table grid, as a share of
+# the modulation, with the stack's compliance at the transistors' own pad
+# taken out so that the model applies it at its own pad
+proc ldd::model::switch_table {cascode pad boundary high low stack pad_high direction} {
+    variable table_from
+    variable window
     set step 1e-12
-    set from [expr {$boundary - 300e-12}]
-    set to [expr {$boundary + 800e-12}]
+    set held [compliance_at $stack $pad_high]
+    set swing [expr {$high - $low}]
+    set values {}
+    foreach current [grid $cascode [expr {$boundary + $table_from}] [expr {$boundary + $window}] $step] \
+            v [grid $pad [expr {$boundary + $table_from}] [expr {$boundary + $window}] $step] {
+        lappend values [expr {($current - $low) / $swing * $held / [compliance_at $stack $v]}]
+    }
+    return [settle_end $values [expr {$direction > 0 ? 1.0 : 0.0}]]
+}
+
+proc ldd::model::compliance_at {stack v} {
+    set margin [expr {$v - [dict get $stack V_STACK]}]
+    if {$margin <= 0} {return 0.05}
+    return [expr {max(0.05, 1.0 - exp(-$margin / [dict get $stack V_KNEE]))}]
+}
+
+# pulse pairs' current after a data edge on the table grid, from the
+# coupler node's KCL, as its change from the settled current, positive where
+# it lifts the node
+proc ldd::model::pulse_table {waves boundary vdd network} {
+    variable table_from
+    variable window
+    set step 1e-12
+    set from [expr {$boundary + $table_from - 3 * $step}]
+    set to [expr {$boundary + $window + 3 * $step}]
     set load [grid [dict get $waves load] $from $to $step]
     set pad [grid [dict get $waves pad] $from $to $step]
     set r_load [dict get $network R_LOAD]
@@ -360,33 +377,48 @@ proc ldd::model::pulse_edge {waves boundary vdd network} {
         set dv_pad [expr {([lindex $pad $k+3] - [lindex $pad $k-3]) / (6 * $step)}]
         lappend currents [expr {($vdd - $v) / $r_load + $c_coupler * ($dv_pad - $dv_load) - $c_load * $dv_load}]
     }
-    set start [expr {$from + 3 * $step}]
-
-    # settled current ahead of the edge
     set settled 0.0
-    set count 0
-    foreach current [lrange $currents 0 200] {
-        set settled [expr {$settled + $current}]
-        incr count
+    foreach current [lrange $currents 0 199] {
+        set settled [expr {$settled + $current / 200.0}]
     }
-    set settled [expr {$settled / $count}]
-    set lift [lmap current $currents {expr {$settled - $current}}]
+    return [settle_end [lmap current $currents {expr {$settled - $current}}] 0.0]
+}
 
+# start, width, amplitude and sign of a pulse table; none under 0.2 mA
+proc ldd::model::pulse_marks {lift} {
+    variable table_from
+    set step 1e-12
     set peak 0.0
     foreach value $lift {
         if {abs($value) > abs($peak)} {set peak $value}
     }
-    if {abs($peak) < 0.2e-3} {error "no pulse current at the edge near $boundary (peak [format %.3g $peak] A)"}
+    if {abs($peak) < 0.2e-3} {
+        return [dict create sign 0 amplitude [expr {abs($peak)}] start 0 width 0]
+    }
     set sign [expr {$peak > 0 ? 1 : -1}]
     set magnitude [lmap value $lift {expr {$sign * $value / abs($peak)}}]
-    set t20 [list_crossing $magnitude 0.2 $start $step 1]
-    set t50 [list_crossing $magnitude 0.5 $start $step 1]
-    set t80 [list_crossing $magnitude 0.8 $start $step 1]
-    set after [expr {int(($t80 - $start) / $step)}]
-    set t50_end [list_crossing [lrange $magnitude $after end] 0.5 [expr {$start + $after * $step}] $step -1]
-    return [dict create sign $sign amplitude [expr {abs($peak)}] settled $settled \
-        start [expr {$t50 - $boundary}] width [expr {$t50_end - $t50}] \
-        tau [expr {($t80 - $t20) / $poles_20_80}]]
+    set t50 [list_crossing $magnitude 0.5 $table_from $step 1]
+    set t80 [list_crossing $magnitude 0.8 $table_from $step 1]
+    set after [expr {int(($t80 - $table_from) / $step)}]
+    set t50_end [list_crossing [lrange $magnitude $after end] 0.5 [expr {$table_from + $after * $step}] $step -1]
+    return [dict create sign $sign amplitude [expr {abs($peak)}] start $t50 width [expr {$t50_end - $t50}]]
+}
+
+# the model's edge tables: time from the data edge, then the switch share
+# after a rising and a falling edge and the pulse current after each
+proc ldd::model::write_tables {path columns} {
+    variable table_from
+    set handle [open $path w]
+    set count [llength [lindex $columns 0]]
+    for {set k 0} {$k < $count} {incr k} {
+        set line [format %.1f [expr {1e12 * $table_from + $k}]]
+        foreach column $columns {
+            append line " " [format %.6e [lindex $column $k]]
+        }
+        puts $handle $line
+    }
+    close $handle
+    return $count
 }
 
 # model parameters as the bench's parameter list
@@ -400,12 +432,14 @@ proc ldd::model::write_parameters {path parameters} {
     close $handle
 }
 
-# verilates the model with the parameters in folder; returns its cpu time
-proc ldd::model::build {root folder name parameters} {
+# verilates the model with the parameters in folder, beside a copy of its
+# edge tables; returns its cpu time
+proc ldd::model::build {root folder name parameters tables} {
     variable sources
     set work [file join $folder $name]
     file mkdir $work
     write_parameters [file join $work model_parameters.svh] $parameters
+    file copy -force $tables [file join $work edges.txt]
     set files [lmap source $sources {file join $root $source}]
     set command "cd [list $work] && { TIMEFORMAT='%U %S'; time verilator --binary -O3 --build-jobs 1 -Wno-fatal -Wno-lint\
         --Mdir obj -I. --top-module ldd_model_tb [join $files] -o model > build.log 2>&1; } 2> build.cpu"
@@ -434,13 +468,6 @@ proc ldd::model::run {folder name bits arguments} {
     }
     lassign [read_text [file join $work run.cpu]] user system
     return [list [expr {$user + $system}] $printed]
-}
-
-# time of the laser current's mid-level crossing after each edge
-proc ldd::model::laser_crossings {wave rise fall low high} {
-    set middle [expr {0.5 * ($low + $high)}]
-    return [list [ldd::measure::first_crossing $wave $middle $rise 1] \
-        [ldd::measure::first_crossing $wave $middle $fall -1]]
 }
 
 # slow settling from the laser current after the long runs: the

@@ -53,47 +53,38 @@ test instance-line {terminals and parameters of a netlist instance} -body {
     ldd::model::instance [file join $root spice ldd_core.sp] xsnubrp 2
 } -result {{SNUBP VDD} {sky130_fd_pr__res_generic_po w=10 l=31.1 m=1}}
 
-test three-poles {a plain three-pole edge: 20-80% over 2.744 time constants, half height at zero} -body {
-    set step 0.5e-12
-    set marks [ldd::model::edge_marks [ldd::model::edge_response 1 20e-12 0.0 100e-12 $step] -300e-12 $step 1]
-    list [near [expr {[dict get $marks span] / 20e-12}] 2.7438 0.01] [near [dict get $marks t50] 0 0.5e-12] [dict get $marks peak]
-} -result {1 1 0.0}
-
-test tail-charge {the tail's charge lifts the rising edge over its settled level} -body {
-    set step 0.5e-12
-    set marks [ldd::model::edge_marks [ldd::model::edge_response 1 20e-12 0.8 80e-12 $step] -300e-12 $step 1]
-    expr {[dict get $marks peak] > 0.1 && [dict get $marks area] > 0}
-} -result 1
-
-test switch-fit {edges drawn by the model's own law: time constants, delays and the rising overshoot are fitted back} -body {
-    set step 0.5e-12
+test switch-table {a step of the stack current as a share of the modulation, the compliance at its own pad taken out} -body {
     set times {}
-    set values {}
-    set rise 1e-9
-    set fall 3e-9
-    set up [ldd::model::edge_response 1 25e-12 0.6 90e-12 $step]
-    set down [ldd::model::edge_response -1 22e-12 0.6 90e-12 $step]
-    for {set k 0} {$k < 10000} {incr k} {
-        set t [expr {$k * $step}]
+    set currents {}
+    set pads {}
+    for {set k 0} {$k <= 8000} {incr k} {
+        set t [expr {$k * 1e-12}]
         lappend times $t
-        set index_up [expr {round(($t - $rise - 120e-12 + 300e-12) / $step)}]
-        set index_down [expr {round(($t - $fall - 100e-12 + 300e-12) / $step)}]
-        if {$index_up < 0} {
-            set value 0.0
-        } elseif {$t < $fall - 200e-12} {
-            set value [lindex $up [expr {min($index_up, [llength $up] - 1)}]]
-        } elseif {$index_down < [llength $down]} {
-            set value [lindex $down [expr {max($index_down, 0)}]]
-        } else {
-            set value 0.0
-        }
-        lappend values [expr {31e-3 * $value}]
+        lappend currents [expr {$t < 1.1e-9 ? 0.0 : 31e-3}]
+        lappend pads [expr {$t < 1.1e-9 ? 1.6 : ($t < 1.3e-9 ? 0.4 : 1.3)}]
     }
-    set fit [ldd::model::switch_edges [list $times $values] $rise $fall 31e-3 0.0]
-    list [near [dict get $fit TAU_RISE] 25e-12 1.5e-12] [near [dict get $fit TAU_FALL] 22e-12 1.5e-12] \
-        [near [dict get $fit model_overshoot] [dict get $fit overshoot] 0.01] \
-        [near [dict get $fit DELAY_RISE] 120e-12 2e-12] [near [dict get $fit DELAY_FALL] 100e-12 2e-12]
-} -result {1 1 1 1 1}
+    set stack {V_STACK 0.1 V_KNEE 0.2}
+    set table [ldd::model::switch_table [list $times $currents] [list $times $pads] 1e-9 31e-3 0.0 $stack 1.3 1]
+    set held [ldd::model::compliance_at $stack 1.3]
+    set dipped [ldd::model::compliance_at $stack 0.4]
+    list [llength $table] [lindex $table 0] [near [lindex $table 500] [expr {$held / $dipped}] 1e-9] \
+        [near [lindex $table 1000] 1.0 1e-9] [lindex $table end]
+} -result {4301 0.0 1 1 1.0}
+
+test pulse-marks {start, width and sign of a pulse table} -body {
+    set lift {}
+    for {set k 0} {$k < 4301} {incr k} {
+        set t [expr {($k - 300) * 1e-12}]
+        lappend lift [expr {($t > 150e-12 && $t < 300e-12) ? -3e-3 : 0.0}]
+    }
+    set marks [ldd::model::pulse_marks $lift]
+    list [dict get $marks sign] [near [dict get $marks amplitude] 3e-3 1e-9] \
+        [near [dict get $marks start] 150e-12 1.5e-12] [near [dict get $marks width] 150e-12 2e-12]
+} -result {-1 1 1 1}
+
+test pulse-marks-none {a pulse table under 0.2 mA gives no pulse} -body {
+    dict get [ldd::model::pulse_marks [lrepeat 4301 0.1e-3]] sign
+} -result 0
 
 test stack-compliance {a knee drawn as 1 - exp(-(v - v0)/vk) is read back} -body {
     set times {}
@@ -136,12 +127,20 @@ test coupler-network {output capacitance and coupler load recovered from the cor
     set numerator [expr {$omega * $c_coupler}]
     set h_real [expr {$numerator * $denominator_imag / $magnitude}]
     set h_imag [expr {$numerator * $denominator_real / $magnitude}]
-    set network [ldd::model::network [dict create c_total [expr {$c_out + $c_snub + $c_coupler}] \
+    # output admittance at 2 GHz with a 0.2 pF and 1 kohm loss branch
+    set omega2 [expr {4 * acos(-1) * 1e9}]
+    lassign [ldd::model::admittance_series 150.0 0.0 $c_snub $omega2] g_snub b_snub
+    lassign [ldd::model::admittance_series_load $c_coupler [list [expr {1.0 / $r_load}] [expr {$omega2 * $c_load}]] $omega2] g_coupler b_coupler
+    lassign [ldd::model::admittance_series 1e3 0.0 0.2e-12 $omega2] g_loss b_loss
+    set network [ldd::model::network [dict create c_total [expr {$c_out + 0.2e-12 + $c_snub + $c_coupler}] \
         c_x_cap_coupler $c_coupler c_x_cap_snub $c_snub r_x_res_snub 150.0 r_x_res_load 101.0 \
-        h_real $h_real h_imag $h_imag]]
-    list [near [dict get $network C_OUT] $c_out 1e-15] [near [dict get $network R_LOAD] $r_load 0.01] \
-        [near [dict get $network C_LOAD] $c_load 1e-16] [dict get $network R_SNUB]
-} -result {1 1 1 150.0}
+        h_real $h_real h_imag $h_imag \
+        y_real [expr {$g_snub + $g_coupler + $g_loss}] \
+        y_imag [expr {$b_snub + $b_coupler + $b_loss + $omega2 * $c_out}]]]
+    list [near [dict get $network C_OUT] $c_out 1e-16] [near [dict get $network R_LOAD] $r_load 0.01] \
+        [near [dict get $network C_LOAD] $c_load 1e-16] [near [dict get $network C_LOSS] 0.2e-12 1e-16] \
+        [near [dict get $network R_LOSS] 1e3 0.1] [dict get $network R_SNUB]
+} -result {1 1 1 1 1 150.0}
 
 test slow-settling {a deficit k exp(-t/tau) after each edge is read back} -body {
     set times {}
