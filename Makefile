@@ -10,7 +10,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .mag,$(basename $(notdir $(wildcard layout/ldd_*.tcl)))))
 
-.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus clean
+PLOTS := eyes modulation delay overshoot replica power
+
+.PHONY: all tools netlists layout extract layout-png test check signoff pending eye sweep crossed stimulus plots $(addprefix plot-,$(PLOTS)) clean
 
 all: netlists layout
 
@@ -99,6 +101,19 @@ crossed: tools netlists layout extract
 	    || echo "$$bench at $$corner: signoff sim exited non-zero (a missed row or a failed run), see $$log" >> $$record; \
 	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
 	done; done; cat $$record
+
+# datasheet plots in doc/, each rerunning its own simulations through
+# benches/datasheet.toml on three cores; make plots runs one plot at a time
+# so that no more than three ngspice runs share the machine
+plots: tools netlists layout extract
+	@status=0; for plot in $(PLOTS); do \
+	  echo "== make plot-$$plot"; \
+	  TIMEFORMAT="plot-$$plot took %R s of wall time, %U s user and %S s system CPU"; \
+	  time $(MAKE) --no-print-directory plot-$$plot || status=1; \
+	done; exit $$status
+
+$(addprefix plot-,$(PLOTS)): plot-%: tools netlists layout extract
+	tclsh tools/datasheet.tcl $*
 
 clean:
 	rm -rf build

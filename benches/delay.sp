@@ -138,6 +138,9 @@ foreach code 0 1 2 3 4 5 6 7
   echo delay code $code: start $&start ps after the data, $&start_laser ps against the laser,
   echo "  rise less fall $&rise_fall ps, isolated bits less long runs $&isolated ps,"
   echo "  DD - D $&width_low to $&width_high ps, swing after an isolated bit $&swing_low %"
+  if vecmin(times) >= 0
+    echo start_dly{$code}_ps = $&start
+  end
 
   if $code = 0
     set start_first = $&start

@@ -1,5 +1,6 @@
 # ring after one edge each way at code 31: the pulse off, the corner's codes,
-# and full amplitude for the pulse pairs' stress
+# and full amplitude for the pulse pairs' stress (rows, the default); or the
+# pulse off and every amplitude code at the corner's delay code (amplitudes)
 set root [pwd]
 foreach file {measure.tcl bench.tcl ring.tcl} {
     source [file join $root tcl $file]
@@ -9,9 +10,24 @@ lassign [ldd::bench::signoff_run ring] corner folder header
 lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
 set stimulus [list [file join $root benches stimulus edge.sp] [file join $root benches probes.sp]]
 
-set runs [list off [list 1 $pea] codes [list 0 $pea]]
-if {$pea != 7} {
-    lappend runs full [list 0 7]
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "rows"}]
+switch -- $mode {
+    rows {
+        set runs [list off [list 1 $pea] codes [list 0 $pea]]
+        if {$pea != 7} {
+            lappend runs full [list 0 7]
+        }
+    }
+    amplitudes {
+        set runs [list off [list 1 $pea]]
+        for {set code 0} {$code <= 7} {incr code} {
+            lappend runs pea$code [list 0 $code]
+        }
+    }
+    default {
+        puts stderr "ring: no mode $mode"
+        exit 1
+    }
 }
 
 set results [dict create]
@@ -35,6 +51,16 @@ if {[catch {
 } message]} {
     puts stderr "ring: $message"
     exit 1
+}
+
+if {$mode eq "amplitudes"} {
+    puts "ring at $corner took [format %.0f $cpu] s of cpu"
+    dict for {run figures} $results {
+        puts [format "overshoot_%s_pct = %.4g" $run [dict get $figures overshoot]]
+    }
+    puts "dly_code = $dly"
+    puts "pea_code = $pea"
+    exit 0
 }
 
 # stress over every run; pad and sag at the corner's own settings

@@ -1,7 +1,7 @@
 # eye of the laser-die current over the judged prbs7 period, drawn by gnuplot
 # usage: tclsh tools/eye.tcl WAVE PNG [TITLE]
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {prbs.tcl measure.tcl timing.tcl} {
+foreach file {prbs.tcl measure.tcl timing.tcl eye.tcl} {
     source [file join $root tcl $file]
 }
 lassign $argv wave_file png title
@@ -11,27 +11,11 @@ if {$png eq ""} {
 }
 if {$title eq ""} {set title "laser-die current, prbs7"}
 
-set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
 set ui $ldd::timing::ui
 set wave [ldd::measure::read_wave $wave_file]
-set figures [ldd::measure::pattern $wave $bits $ldd::timing::start $ui $ldd::timing::lead $ldd::timing::period]
-
-# one trace a bit, from a quarter bit before its crossing to a quarter after the next
-set first [expr {$ldd::timing::start + $ldd::timing::lead * $ui + [dict get $figures latency_ps] * 1e-12}]
+set figures [ldd::eye::prbs7 $wave]
 set data [file rootname $png].dat
-set handle [open $data w]
-lassign $wave times values
-set cursor 0
-for {set bit 0} {$bit < $ldd::timing::period} {incr bit} {
-    set from [expr {$first + ($bit - 0.25) * $ui}]
-    set to [expr {$from + 1.5 * $ui}]
-    while {[lindex $times $cursor] < $from} {incr cursor}
-    for {set index $cursor} {$index < [llength $times] && [lindex $times $index] <= $to} {incr index} {
-        puts $handle "[expr {([lindex $times $index] - $from) * 1e12 - 0.25 * $ui * 1e12}] [lindex $values $index]"
-    }
-    puts $handle ""
-}
-close $handle
+ldd::eye::traces $wave $figures $data
 
 set script [file rootname $png].gp
 set handle [open $script w]

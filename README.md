@@ -115,6 +115,32 @@ the sweep, and the circuit is that of 02c806d.
 | ff_cold | 3 | 7 | 24.6% | 19.1% | -10 ps |
 | ff_hot | 4 | 7 | 20.6% | 16.7% | +20 ps |
 
+## Datasheet plots
+
+Six pictures in `doc/` show the figures of the datasheet against their codes
+and corners. `make plots` reruns the transistor simulations behind all of
+them and redraws them, and `make plot-NAME` does one. Each runs `signoff sim`
+on `benches/datasheet.toml`, which includes `signoff/ldd.toml`, so the
+models, corners, extracted core and cell netlists are those of the sign-off.
+A sweep over a code is a sweep of `signoff sim --at`. The data stay in
+`build/plots/NAME`, and each picture names the make target and the commit
+that drew it.
+
+| NAME | picture | bench |
+|---|---|---|
+| eyes | laser-die current eye at each corner, PRBS7 at MOD 31 with the corner's codes | `eye`, the prbs7 bench under its own name |
+| modulation | settled high less low laser-die current against MOD 0 to 31, every corner | `benches/levels.sp` |
+| delay | D's start after the data input against DLY 0 to 7, every corner | `benches/delay.sp` |
+| overshoot | worst overshoot of one edge each way against PEA 0 to 7 at the corner's DLY, the PE_OFF level dashed, every corner | `benches/ring.tcl amplitudes` |
+| replica | ATEST current against one hundredth of the modulation with REP_EN high, MOD 1 to 31, at tt and the corners with the lowest and highest error | `benches/levels.sp` |
+| power | core power from VDD against MOD at tt, DLY and PEA at 7 | `benches/power_short.sp`, `benches/power.sp` |
+
+The power sweep runs the short pattern of the sweep (`ldd::prbs::short`)
+because one PRBS7 run costs more than twice its CPU time. The power bench's
+PRBS7 runs at MOD 0 and 31 are drawn beside it. The benches of the
+datasheet have no rows, so `signoff sim` fails only on a failed run, and a
+failed run fails its plot.
+
 ## Design notes
 
 ### Output stack
@@ -226,7 +252,7 @@ capacitance and the 20 mA bias tee belong to the testbench
 | Magic 8.3 | the drawn core (`make layout`); signoff runs it and netgen for DRC, LVS and extraction |
 | KLayout (Python module) | the layout picture (`make layout-png`) |
 | tclsh 8.6 | benches, measurement, sweep and tests |
-| gnuplot | the eye plot of `make eye` |
+| gnuplot | the eye plot of `make eye` and the datasheet plots |
 | SKY130 (sky130A) | device models under `$PDK_ROOT` |
 
 ## Use
@@ -247,7 +273,8 @@ same command (`.ci/run`):
 Both install the Debian packages they use where these are missing (tclsh,
 gnuplot), so they must run as root on a fresh machine. `make test` runs the
 Tcl tests alone. `make sweep` chooses the pulse codes of every corner, as
-described under Pulse codes.
+described under Pulse codes. `make plots` redraws the datasheet plots, as
+described under Datasheet plots.
 
 ## Layout of the tree
 
@@ -256,10 +283,10 @@ described under Pulse codes.
 | `xschem/` | leaf schematics: ldd_predrv, ldd_switch, ldd_dac, ldd_pulse, and the delay cells ldd_dcell, ldd_dmux, ldd_dint, ldd_dload, ldd_dwidth |
 | `spice/` | ldd_delay, ldd_core and ldd_top, hand-written above the leaves |
 | `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core, and the drawing procedures the switch and core share |
-| `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
+| `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep, the crossed corners and the datasheet benches |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
-| `tcl/` | PRBS, stimulus, measurement, ring and bench code |
+| `tcl/` | PRBS, stimulus, measurement, ring, eye and bench code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | eye plot, finger merge of the extracted core, layout picture |
+| `tools/` | eye plot, datasheet plots, finger merge of the extracted core, layout picture |
 | `signoff/` | the configurations of the macro (ldd) and of the drawn core (ldd_core), the locked limits and the pending list |
-| `doc/` | design review, design failures, floorplan and wire loads, sweep records |
+| `doc/` | design review, design failures, floorplan and wire loads, sweep records, datasheet plots |
