@@ -370,7 +370,7 @@ proc plot_replica {} {
         "set xrange \[1:31\]" \
         "set xtics (1, 4, 8, 12, 16, 20, 24, 28, 31)" \
         "set grid" \
-        "set key right top"]
+        "set key right bottom"]
     set plot {}
     set column 2
     foreach corner $shown {
@@ -388,11 +388,12 @@ proc plot_replica {} {
     draw replica 720,480 $lines
 }
 
-# the short pattern at every code, with the power bench's prbs7 at codes 31
-# and 0 beside it
+# the short pattern at every fourth code and at 31, with the power bench's
+# prbs7 at codes 31 and 0 beside it; the core power hardly moves with the
+# code, so the sweep skips most codes to save time
 proc plot_power {} {
     set name [run_name power]
-    set codes [codes 0 31]
+    set codes [concat [lmap code [codes 0 7] {expr {4 * $code}}] 31]
     set folders [simulate power [list \
         [list power_short 2 [list --corner tt --at modcode=[join $codes ,]]] \
         [list power_prbs7 1 [list --corner tt]]]]
@@ -416,16 +417,16 @@ proc plot_power {} {
     # from zero, since the power hardly moves with the code
     set top [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}] $low_prbs7 $high_prbs7]
     set lines [list \
-        "set title [quoted {Core power from VDD at tt, DLY 7 and PEA 7} $name]" \
+        "set title [quoted "Core power from VDD at tt, DLY 7 and PEA 7, short pattern at MOD [join $codes {, }]" $name]" \
         "set xlabel 'MOD'" \
         "set ylabel 'core power (mW)'" \
         "set xrange \[-0.5:31.5\]" \
         "set yrange \[0:[expr {1.25 * $top}]\]" \
         "set xtics 0,4" \
         "set grid" \
-        "set key left bottom" \
-        "plot '$short' using 1:2 with linespoints pt 7 ps 0.5 lc rgb '[colour tt]' title [quoted [format {short pattern (ldd::prbs::short, 40 judged bits) at every code: %.2f mW at MOD 0, %.2f mW at MOD 31} $low_short $high_short]], \
-'$prbs7' using 1:2 with points pt 6 ps 2 lw 2 lc rgb 'black' title [quoted [format {PRBS7, power bench: %.2f mW at MOD 0, %.2f mW at MOD 31} $low_prbs7 $high_prbs7]]"]
+        "set key right bottom" \
+        "plot '$short' using 1:2 with linespoints pt 7 ps 0.5 lc rgb '[colour tt]' title [quoted [format {short pattern (ldd::prbs::short): %.2f mW at MOD 0, %.2f mW at MOD 31} $low_short $high_short]], \
+'$prbs7' using 1:2 with points pt 6 ps 2 lw 2 lc rgb 'black' title [quoted [format {PRBS7 (power bench): %.2f mW at MOD 0, %.2f mW at MOD 31} $low_prbs7 $high_prbs7]]"]
     draw power 720,480 $lines
 }
 

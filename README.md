@@ -135,11 +135,17 @@ that drew it.
 | replica | ATEST current against one hundredth of the modulation with REP_EN high, MOD 1 to 31, at tt and the corners with the lowest and highest error | `benches/levels.sp` |
 | power | core power from VDD against MOD at tt, DLY and PEA at 7 | `benches/power_short.sp`, `benches/power.sp` |
 
-The power sweep runs the short pattern of the sweep (`ldd::prbs::short`)
-because one PRBS7 run costs more than twice its CPU time. The power bench's
-PRBS7 runs at MOD 0 and 31 are drawn beside it. The benches of the
-datasheet have no rows, so `signoff sim` fails only on a failed run, and a
-failed run fails its plot.
+The power sweep runs the short pattern of the sweep (`ldd::prbs::short`) at
+every fourth code and at 31, because a PRBS7 run costs more than twice the
+CPU time of a short one and the core power hardly moves with MOD. The power bench's PRBS7
+runs at MOD 0 and 31 are drawn beside it. The benches of the datasheet have
+no rows, so `signoff sim` fails only on a failed run, and a failed run fails
+its plot.
+
+The replica rows judge MOD 4, 16 and 31. Bits 0 and 1 give a replica current
+below one hundredth of their modulation, so the error grows as they carry more
+of the code, and at MOD 1 it lies outside the rows' limit at every corner
+(`doc/replica.png`).
 
 ## Design notes
 
