@@ -154,6 +154,38 @@ The figures and the picture come from `make cosim-png` on commit 16ad8e3.
 
 ![test pins at tt](doc/test_pins.png)
 
+## Datasheet plots
+
+Six pictures in `doc/` show the figures of the datasheet against their codes
+and corners. `make plots` reruns the transistor simulations behind all of
+them and redraws them, and `make plot-NAME` does one. Each runs `signoff sim`
+on `benches/datasheet.toml`, which includes `signoff/ldd.toml`, so the
+models, corners, extracted core and cell netlists are those of the sign-off.
+A sweep over a code is a sweep of `signoff sim --at`. The data stay in
+`build/plots/NAME`, and each picture names the make target and the commit
+that drew it.
+
+| NAME | picture | bench |
+|---|---|---|
+| eyes | laser-die current eye at each corner, PRBS7 at MOD 31 with the corner's codes | `eye`, the prbs7 bench under its own name |
+| modulation | settled high less low laser-die current against MOD 0 to 31, every corner | `benches/levels.sp` |
+| delay | D's start after the data input against DLY 0 to 7, every corner | `benches/delay.sp` |
+| overshoot | worst overshoot of one edge each way against PEA 0 to 7 at the corner's DLY, the PE_OFF level dashed, every corner | `benches/ring.tcl amplitudes` |
+| replica | ATEST current against one hundredth of the modulation with REP_EN high, MOD 1 to 31, at tt and the corners with the lowest and highest error | `benches/levels.sp` |
+| power | core power from VDD against MOD at tt, DLY and PEA at 7 | `benches/power_short.sp`, `benches/power.sp` |
+
+The power sweep runs the short pattern of the sweep (`ldd::prbs::short`) at
+every fourth code and at 31, because a PRBS7 run costs more than twice the
+CPU time of a short one and the core power hardly moves with MOD. The power bench's PRBS7
+runs at MOD 0 and 31 are drawn beside it. The benches of the datasheet have
+no rows, so `signoff sim` fails only on a failed run, and a failed run fails
+its plot.
+
+The replica rows judge MOD 4, 16 and 31. Bits 0 and 1 give a replica current
+below one hundredth of their modulation, so the error grows as they carry more
+of the code, and at MOD 1 it lies outside the rows' limit at every corner
+(`doc/replica.png`).
+
 ## Design notes
 
 ### Output stack
@@ -295,7 +327,8 @@ corner where that eye is lowest into `build/model/`. `make treg` runs the
 test register's testbench in Icarus and `make flow` takes the register
 through the OpenROAD flow into `build/flow/`. `make cosim-png` runs the
 bench `cosim` at tt again and redraws `doc/test_pins.png`, as described
-under Test pins.
+under Test pins. `make plots` redraws the datasheet plots, as
+described under Datasheet plots.
 
 ## Layout of the tree
 
@@ -307,10 +340,10 @@ under Test pins.
 | `model/` | the real-number model of the output, pulse and laser loop, and its testbench, in SystemVerilog |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the test register |
 | `layout/` | Magic Tcl scripts of ldd_switch, ldd_pulse and ldd_core, and the drawing procedures the switch and core share |
-| `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep and the crossed corners |
+| `benches/` | sign-off benches, bench laser, harness, stimulus, the code table, the sweep, the crossed corners and the datasheet benches |
 | `benches/blocks/` | block testbenches, run by hand with ngspice |
-| `tcl/` | PRBS, stimulus, measurement, ring, bench, model-parameter and flow-report code |
+| `tcl/` | PRBS, stimulus, measurement, ring, eye, bench, model-parameter and flow-report code |
 | `tests/` | tests of the measurement code, their cases and the planted faults |
-| `tools/` | eye plot, finger merge of the extracted core, layout picture, test-pin picture |
+| `tools/` | eye plots, datasheet plots, finger merge of the extracted core, layout picture, test-pin picture |
 | `signoff/` | the configurations of the macro (ldd) and of the drawn core (ldd_core), the locked limits and the pending list |
-| `doc/` | design review, design failures, floorplan and wire loads, sweep records |
+| `doc/` | design review, design failures, floorplan and wire loads, sweep records, datasheet plots |
