@@ -173,6 +173,15 @@ Spike at a bit's turn-on
    on over about 1 ns. At L=1 they took over 3 ns, and the 16 mA bit came on
    so long after the lower bits went off that MOD 15 to 16 missed its 10 ns.
 
+Replica short at the lowest codes (open)
+   ``make plot-replica`` on 3459362 swept MOD 1 to 31 with REP_EN high. The
+   replica rows judge MOD 4, 16 and 31, where the error is under 1%, but the
+   replica copies of bits 0 and 1 give less than a hundredth of their
+   modulation, so the error grows as they carry more of the code: at MOD 1
+   it is -9.4% at tt and -5.8% (ff_hot) to -14.1% (ss_cold) over the
+   corners, and at MOD 3 it is -10.4% at ss_cold. It stands in
+   ``signoff/pending`` and is not mended.
+
 Delay line and pulse stage
 --------------------------
 
