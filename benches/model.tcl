@@ -13,15 +13,7 @@ set start $ldd::timing::start
 set ui $ldd::timing::ui
 set probes [file join $root benches probes.sp]
 
-proc stimulus_file {folder name text} {
-    set path [file join $folder $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc write_deck {folder name text} {
+proc write_file {folder name text} {
     set path [file join $folder $name]
     set handle [open $path w]
     puts -nonewline $handle $text
@@ -40,16 +32,16 @@ if {[catch {
     set rise [expr {$start + $ldd::model::rise_index * $ui}]
     set fall [expr {$start + $ldd::model::fall_index * $ui}]
     set stop [expr {$start + ([llength $bits] + 1) * $ui}]
-    set data [stimulus_file $folder step_data.sp [ldd::stimulus::data_sources $bits $start $ui $ldd::timing::edge]]
-    set deck [write_deck $folder step.sp [ldd::bench::deck $root "step at $corner" $header $codes \
+    set data [write_file $folder step_data.sp [ldd::stimulus::data_sources $bits $start $ui $ldd::timing::edge]]
+    set deck [write_file $folder step.sp [ldd::bench::deck $root "step at $corner" $header $codes \
         [list $data $probes] [ldd::model::step_control $stop]]]
     set cpu [expr {$cpu + [ldd::bench::run $folder $deck step.txt]}]
     set waves [ldd::model::step_waves [file join $folder step.txt]]
 
     # stack compliance, data held on
-    set data [stimulus_file $folder stack_data.sp \
+    set data [write_file $folder stack_data.sp \
         "[ldd::stimulus::data_sources {1 1} $start $ui $ldd::timing::edge]vpad_pull OUTP 0 pwl(0 1.8 3n 1.8 39n 0)\n"]
-    set deck [write_deck $folder stack.sp [ldd::bench::deck $root "stack at $corner" $header $codes \
+    set deck [write_file $folder stack.sp [ldd::bench::deck $root "stack at $corner" $header $codes \
         [list $data $probes] [ldd::model::stack_control]]]
     set cpu [expr {$cpu + [ldd::bench::run $folder $deck stack.txt]}]
     set stack [ldd::model::compliance [file join $folder stack.txt]]
@@ -70,7 +62,7 @@ if {[catch {
         x_cap_snub [ldd::model::instance [file join $root spice ldd_core.sp] xsnubcp 2] \
         x_res_snub [ldd::model::instance [file join $root spice ldd_core.sp] xsnubrp 2] \
         x_res_load [ldd::model::instance [file join $root build xschem ldd_pulse.spice] XR1 2]]
-    set deck [write_deck $folder core.sp [ldd::model::core_deck "core at $corner" $header $levels $codes $parts]]
+    set deck [write_file $folder core.sp [ldd::model::core_deck "core at $corner" $header $levels $codes $parts]]
     set cpu [expr {$cpu + [ldd::bench::run $folder $deck {}]}]
     set network [ldd::model::network [ldd::model::echoed [file join $folder core.log] \
         {c_total c_x_cap_coupler c_x_cap_snub r_x_res_snub r_x_res_load h_real h_imag y_real y_imag}]]
@@ -113,24 +105,25 @@ if {[catch {
     dict set parameters TEMP [dict get $corner_values temp]
     set parameters [dict merge $parameters $laser]
 
-    # slow settling: the model without it against the transistors' step
-    set build_cpu [ldd::model::build $root $folder fit $parameters $tables]
-    lassign [ldd::model::run $folder fit $bits [list +start=[expr {round($start * 1e12)}] +ui=[expr {round($ui * 1e12)}] +wave=wave.txt]] fit_cpu
-    set fit_wave [ldd::measure::read_wave [file join $folder fit wave.txt]]
+    # slow settling: the model without it against the transistors' step;
+    # the runs after the fit give it on the command line to the same build
+    set build_cpu [ldd::model::build $root $folder model $parameters $tables]
+    set timing [list +start=[expr {round($start * 1e12)}] +ui=[expr {round($ui * 1e12)}]]
+    lassign [ldd::model::run $folder model $bits [concat $timing +k_slow=0 +wave=step_wave.txt]] fit_cpu
+    set fit_wave [ldd::measure::read_wave [file join $folder model step_wave.txt]]
     set slow [ldd::model::slow_settling $imon $fit_wave [list $rise 1 $fall -1] [expr {1e3 * ($laser_high - $laser_low)}]]
     dict set parameters K_SLOW [dict get $slow K_SLOW]
     dict set parameters TAU_SLOW [dict get $slow TAU_SLOW]
+    lappend timing +k_slow=[dict get $slow K_SLOW] +tau_slow=[dict get $slow TAU_SLOW]
 
     # prbs15 eye and prbs7 jitter in the model
-    set build_cpu [expr {$build_cpu + [ldd::model::build $root $folder final $parameters $tables]}]
     set lead $ldd::timing::lead
-    set timing [list +start=[expr {round($start * 1e12)}] +ui=[expr {round($ui * 1e12)}]]
     set prbs15 [ldd::prbs::framed [ldd::prbs::prbs15] $lead $ldd::timing::trail]
-    lassign [ldd::model::run $folder final $prbs15 [concat $timing +judge_from=$lead \
+    lassign [ldd::model::run $folder model $prbs15 [concat $timing +judge_from=$lead \
         +judge_count=[expr {[llength $prbs15] - $lead - $ldd::timing::trail}] +density=eye15.txt]] eye15_cpu eye15
     lassign [ldd::bench::pattern_bits prbs7] prbs7 lead7 count7
-    lassign [ldd::model::run $folder final $prbs7 [concat $timing +wave=die.txt]] prbs7_cpu
-    set model7 [ldd::measure::pattern [ldd::measure::read_wave [file join $folder final die.txt]] \
+    lassign [ldd::model::run $folder model $prbs7 [concat $timing +wave=die.txt]] prbs7_cpu
+    set model7 [ldd::measure::pattern [ldd::measure::read_wave [file join $folder model die.txt]] \
         $prbs7 $start $ui $lead7 $count7]
 
     # prbs7 on transistors at the same codes

@@ -70,6 +70,11 @@ module ldd_model #(
     // ngspice's default diode temperature law (EG 1.11, XTI 3)
     real is_die;
 
+    // slow settling, which +k_slow and +tau_slow override at run time so
+    // that one build serves the fit of the settling and the runs after it
+    real k_slow;
+    real tau_slow;
+
     // rising share, falling share, pulse current after a rise, after a fall
     real tables[4][TABLE];
 
@@ -120,7 +125,7 @@ module ldd_model #(
     endfunction
 
     function automatic real switch_current(real s, real slow, real v);
-        return I_OFF + I_DAC * compliance(v) * (s - K_SLOW * (s - slow));
+        return I_OFF + I_DAC * compliance(v) * (s - k_slow * (s - slow));
     endfunction
 
     function automatic real diode_voltage(real i);
@@ -158,7 +163,7 @@ module ldd_model #(
         d.v_snub = i_snub / C_SNUB;
         d.i_bead = (s.v_out - s.v_bias) / L_BEAD;
         d.v_bias = (i_into_bead - I_BIAS) / C_BIAS;
-        d.slow = (share_now - s.slow) / TAU_SLOW;
+        d.slow = (share_now - s.slow) / tau_slow;
         d.v_loss = (C_LOSS > 0.0) ? i_loss / C_LOSS : 0.0;
         return d;
     endfunction
@@ -213,6 +218,10 @@ module ldd_model #(
         end
         $fclose(handle);
 
+        if (!$value$plusargs("k_slow=%f", k_slow)) k_slow = K_SLOW;
+        if (!$value$plusargs("tau_slow=%f", tau_slow)) tau_slow = TAU_SLOW;
+        if (tau_slow <= 0.0) $fatal(1, "slow settling time %g is not positive", tau_slow);
+
         is_die = DIODE_IS * $exp((T_DIE / T_NOMINAL - 1.0) * 1.11 / (DIODE_N * V_THERMAL))
                  * $pow(T_DIE / T_NOMINAL, 3.0 / DIODE_N);
         now = 0.0;
@@ -227,16 +236,19 @@ module ldd_model #(
     always @(posedge clk) begin
         state_t k1, k2, k3, k4;
 
-        // a data change starts an edge; edges long past fold into the base
-        if (data !== last_data) begin
-            if (edge_count == EDGES) begin
-                base += edge_sign[0];
-                for (int k = 1; k < EDGES; k++) begin
-                    edge_time[k - 1] = edge_time[k];
-                    edge_sign[k - 1] = edge_sign[k];
-                end
-                edge_count--;
+        // edges past the end of their tables fold into the base
+        while (edge_count > 0 && now - edge_time[0] > TABLE_FROM + (TABLE - 1) * TABLE_STEP) begin
+            base += edge_sign[0];
+            for (int k = 1; k < edge_count; k++) begin
+                edge_time[k - 1] = edge_time[k];
+                edge_sign[k - 1] = edge_sign[k];
             end
+            edge_count--;
+        end
+
+        // a data change starts an edge
+        if (data !== last_data) begin
+            if (edge_count == EDGES) $fatal(1, "more than %0d data edges inside one edge table", EDGES);
             edge_time[edge_count] = now;
             edge_sign[edge_count] = data ? 1.0 : -1.0;
             edge_count++;

@@ -239,10 +239,11 @@ proc plot_modulation {} {
     draw modulation 720,480 $lines
 }
 
-proc plot_delay {} {
+# one bench at every corner; each corner's figures, and a row for each
+# code 0 to 7 of the figure named by pattern at every corner
+proc code_sweep {plot bench pattern} {
     global corners cores
-    set name [run_name delay]
-    set folder [dict get [simulate delay [list [list start $cores [list --corner [join $corners ,]]]]] start]
+    set folder [dict get [simulate $plot [list [list $bench $cores [list --corner [join $corners ,]]]]] $bench]
     set runs [dict create]
     foreach corner $corners {
         dict set runs $corner [figures $folder $corner]
@@ -251,10 +252,17 @@ proc plot_delay {} {
     foreach code [codes 0 7] {
         set row [list $code]
         foreach corner $corners {
-            lappend row [figure [dict get $runs $corner] start_dly${code}_ps]
+            lappend row [figure [dict get $runs $corner] [format $pattern $code]]
         }
         lappend rows $row
     }
+    return [list $runs $rows]
+}
+
+proc plot_delay {} {
+    global corners
+    set name [run_name delay]
+    lassign [code_sweep delay start start_dly%d_ps] runs rows
     set data [file join build plots delay delay.dat]
     write_table $data "DLY, then D's start after the data input (ps) at [join $corners {, }]" $rows
 
@@ -278,21 +286,9 @@ proc plot_delay {} {
 }
 
 proc plot_overshoot {} {
-    global corners cores
+    global corners
     set name [run_name overshoot]
-    set folder [dict get [simulate overshoot [list [list amplitude $cores [list --corner [join $corners ,]]]]] amplitude]
-    set runs [dict create]
-    foreach corner $corners {
-        dict set runs $corner [figures $folder $corner]
-    }
-    set rows {}
-    foreach code [codes 0 7] {
-        set row [list $code]
-        foreach corner $corners {
-            lappend row [figure [dict get $runs $corner] overshoot_pea${code}_pct]
-        }
-        lappend rows $row
-    }
+    lassign [code_sweep overshoot amplitude overshoot_pea%d_pct] runs rows
     set data [file join build plots overshoot overshoot.dat]
     write_table $data "PEA, then worst overshoot of either edge (% of modulation) at [join $corners {, }]" $rows
 

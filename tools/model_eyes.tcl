@@ -35,13 +35,13 @@ if {$worst eq ""} {
 }
 
 # prbs7 at tt, drawn as the transistors' eye is
-set wave [file join $folder tt final die.txt]
+set wave [file join $folder tt model die.txt]
 exec tclsh [file join $root tools eye.tcl] $wave [file join $folder model_eye_prbs7_tt.png] \
     "model, prbs7 at tt ($run)" >@ stdout
 
 # prbs15 as a density of the die current over two bits
 lassign $worst corner eye
-set density [file join $folder $corner final eye15.txt]
+set density [file join $folder $corner model eye15.txt]
 if {![file readable $density]} {
     puts stderr "no prbs15 density at $corner ($density)"
     exit 1
