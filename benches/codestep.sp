@@ -31,7 +31,7 @@ alterparam force_en=1
 alterparam force_val=1
 reset
 save IMONP
-tran 20p 1.6u 0 50p
+tran 20p 1.6u 0 200p
 meas tran up_final avg v(IMONP) from=1.5u to=1.6u
 let up_band = abs(v(IMONP) - up_final) - 0.02 * up_final
 meas tran up_last when up_band=0 cross=last
@@ -42,7 +42,7 @@ alterparam modcode=31
 alterparam modcode_after=0
 reset
 save IMONP
-tran 20p 1.6u 0 50p
+tran 20p 1.6u 0 200p
 meas tran down_final avg v(IMONP) from=1.5u to=1.6u
 let down_band = abs(v(IMONP) - down_final) - 0.02 * down_final
 meas tran down_last when down_band=0 cross=last

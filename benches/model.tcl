@@ -22,6 +22,10 @@ proc write_file {folder name text} {
 }
 
 if {[catch {
+    # prbs7 on transistors at the same codes, in its own folder beside the
+    # block runs
+    set transistors [ldd::bench::start_pattern $root [file join $folder transistors] $corner $header $codes prbs7]
+
     set corner_values [ldd::model::corner_values $::env(SIGNOFF_HEADER)]
     set vdd [dict get $corner_values vdd]
     set laser [ldd::model::laser_values [file join $root benches laser.sp]]
@@ -126,9 +130,11 @@ if {[catch {
     set model7 [ldd::measure::pattern [ldd::measure::read_wave [file join $folder model die.txt]] \
         $prbs7 $start $ui $lead7 $count7]
 
-    # prbs7 on transistors at the same codes
-    lassign [ldd::bench::run_pattern $root $folder $corner $header $codes prbs7] transistor_cpu transistor7
+    lassign [ldd::bench::finish_pattern $transistors] transistor_cpu transistor7
 } message]} {
+    if {[info exists transistors]} {
+        ldd::bench::stop_pattern $transistors
+    }
     puts stderr "model: $message"
     exit 1
 }

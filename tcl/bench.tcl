@@ -47,16 +47,55 @@ proc ldd::bench::pattern_bits {pattern} {
 # a pattern at the given codes on transistors, in folder; returns its cpu
 # time and the figures of its laser-die current
 proc ldd::bench::run_pattern {root folder corner header codes pattern} {
+    return [finish_pattern [start_pattern $root $folder $corner $header $codes $pattern]]
+}
+
+# the same run started in the background, for a bench that has other runs
+# to make meanwhile; finish_pattern waits for it and measures it
+proc ldd::bench::start_pattern {root folder corner header codes pattern} {
     lassign [pattern_bits $pattern] bits lead count
+    file mkdir $folder
+    spiceinit $folder
     set deck [file join $folder $pattern.sp]
     set handle [open $deck w]
     puts -nonewline $handle [deck $root "$pattern at $corner" $header $codes \
         [file join $root benches stimulus $pattern.sp] [pattern_run $bits die.txt]]
     close $handle
-    set cpu [run $folder $deck die.txt]
+    file delete [file join $folder $pattern.status]
+    set process [exec setsid bash -c "cd [list $folder] && { TIMEFORMAT='%U %S'; time ngspice -b [list $pattern.sp] > [list $pattern.log] 2>&1; } 2> [list $pattern.cpu]; echo \$? > [list $pattern.status]" &]
+    return [list $folder $pattern $bits $lead $count $process]
+}
+
+# stops a run that start_pattern began, with everything it started
+proc ldd::bench::stop_pattern {run} {
+    catch {exec kill -TERM -- -[lindex $run 5]}
+}
+
+proc ldd::bench::finish_pattern {run} {
+    lassign $run folder pattern bits lead count process
+    set status_file [file join $folder $pattern.status]
+    while {![file exists $status_file] || [file size $status_file] == 0} {
+        after 1000
+    }
+    set handle [open $status_file r]
+    set code [string trim [read $handle]]
+    close $handle
+    set handle [open [file join $folder $pattern.log] r]
+    set text [read $handle]
+    close $handle
+    if {$code ne "0"} {
+        error "ngspice failed on $pattern.sp in $folder\n[string range $text end-2000 end]"
+    }
+    check_log $pattern.sp $text
+    if {![file exists [file join $folder die.txt]]} {
+        error "ngspice wrote no die.txt for $pattern.sp in $folder"
+    }
+    set handle [open [file join $folder $pattern.cpu] r]
+    lassign [read $handle] user system
+    close $handle
     set figures [ldd::measure::pattern [ldd::measure::read_wave [file join $folder die.txt]] \
         $bits $ldd::timing::start $ldd::timing::ui $lead $count]
-    return [list $cpu $figures]
+    return [list [expr {$user + $system}] $figures]
 }
 
 # kit's own settings for the combined models, one thread
