@@ -76,7 +76,442 @@ ff_cold ff      1.98 V  -40 C  low            3.0 V
 ff_hot  ff      1.98 V  105 C  low            3.6 V
 ======= ======= ======= ====== ============== =======
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+Every figure below comes from one ``.ci/run`` (``make check``) on commit
+cb07991, in a fresh clone with an empty HOME. ``signoff run
+signoff/ldd.toml`` simulated ldd_core (switch, cascodes, VCAS replica, pulse
+stage, couplers and snubbers) as its extracted layout, and the predriver,
+the delay line and the DAC as their schematic netlists, with junction areas
+and the wire loads of the floorplan note (``doc/floorplan.rst``). Worst is over the five corners unless a
+corner is named, and the range in brackets is over the corners. The table
+was written by ``tools/results_table.py`` from that run's
+``build/signoff/ldd/report.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 20 20
+
+   * - row
+     - limit
+     - worst
+     - where (range over the corners)
+     - simulated as
+   * - PRBS7 bit errors at tt (function_tt)
+     - at most 0
+     - 0
+     - tt
+     - extracted core
+   * - PRBS7 bit errors (function)
+     - at most 0
+     - 0
+     - tt
+     - extracted core
+   * - modulation current at MOD 31 (mApp) (imod_max_code)
+     - at least 24
+     - 30.78742
+     - ss_hot
+     - extracted core
+   * - PRBS7 deterministic jitter (ps pp; stretch row at most 30) (dj_prbs7)
+     - at most 50
+     - 27.5
+     - ss_cold (15.25 to 27.5)
+     - extracted core
+   * - 20-80% rise of the laser-die current (ps) (rise_20_80)
+     - at most 90
+     - 82.8
+     - ss_hot (69.41 to 82.8)
+     - extracted core
+   * - 20-80% fall of the laser-die current (ps) (fall_20_80)
+     - at most 90
+     - 89.84
+     - ff_hot (68.86 to 89.84)
+     - extracted core
+   * - full-scale error, mean +/- 3 sigma of 30 samples (%) (fullscale_error_mc)
+     - at least -5, at most 5
+     - -1.936209
+     - tt vdd=1.62, 3sigma of 30 samples (-1.9362 to 1.6187)
+     - extracted core
+   * - replica against modulation/100 at MOD 4, 16, 31 (%) (replica_ratio)
+     - at least -5, at most 5
+     - -0.915868
+     - ss_cold (-0.91587 to 0.84689)
+     - extracted core
+   * - core power, PRBS7, every code at maximum (mW) (core_power)
+     - at most 45
+     - 44.3192
+     - tt
+     - extracted core
+   * - PRBS15 eye height against the modulation (%) (eye_prbs15_model)
+     - at least 70
+     - 93.24
+     - ff_hot (93.24 to 97.25)
+     - model
+   * - model PRBS7 jitter against the transistors' (ps) (model_dj_agreement)
+     - at most 10
+     - 1.871
+     - ss_hot (0.6766 to 1.871)
+     - model and extracted core
+   * - test register testbench mismatches (logic_bench)
+     - at most 0
+     - 0
+     - tt
+     - RTL, Icarus
+   * - unknown outputs after reset (logic_reset)
+     - at most 0
+     - 0
+     - tt
+     - RTL, Icarus
+   * - DRC, antenna and unrouted nets after the flow (flow_violations)
+     - at most 0
+     - 0
+     - tt
+     - routed, sky130hd
+   * - worst setup slack, slow and fast, 5% derate (ns) (flow_setup_slack)
+     - at least 0
+     - 12.7797
+     - tt
+     - routed, sky130hd
+   * - worst hold slack, slow and fast, 5% derate (ns) (flow_hold_slack)
+     - at least 0
+     - 0.2477
+     - tt
+     - routed, sky130hd
+   * - overshoot at the corner's codes (% of modulation) (ring_overshoot)
+     - at most 20
+     - 19.06
+     - ss_cold (9.637 to 19.06)
+     - extracted core
+   * - overshoot with PE_OFF less at the codes (points) (ring_pulse_gain)
+     - at least 5
+     - 3.971
+     - ff_hot (3.971 to 7.202)
+     - extracted core
+   * - swept DLY code (sweep_dly_inside)
+     - at least 1, at most 6
+     - 1
+     - ss_hot (1 to 4)
+     - extracted core
+   * - swept PEA code (sweep_pea_on)
+     - at least 1
+     - 7
+     - tt
+     - extracted core
+   * - laser pad minimum (V) (ring_pad_min)
+     - at least 0.8
+     - 0.8982
+     - ss_cold (0.8982 to 1.556)
+     - extracted core
+   * - pulse pairs, largest terminal voltage (V) (ring_pulse_thin_oxide)
+     - at most 1.98
+     - 1.769
+     - ff_hot (1.327 to 1.769)
+     - extracted core
+   * - stack current sag through the dip (%) (ring_sag)
+     - at most 5
+     - 1.583
+     - ff_cold (0.1153 to 1.583)
+     - extracted core
+   * - switch tail at MOD 31, low bound (V) (bias_tail)
+     - at least 0.35
+     - 0.364307
+     - ss_cold (0.36431 to 0.39531)
+     - extracted core
+   * - switch tail at MOD 31, high bound (V) (bias_tail_high)
+     - at most 0.45
+     - 0.442455
+     - ff_hot (0.39136 to 0.44245)
+     - extracted core
+   * - cascode Vds less Vdsat (V) (bias_cascode_margin)
+     - at least 0.05
+     - 0.0755997
+     - ff_hot (0.0756 to 0.28286)
+     - extracted core
+   * - switch Vds less Vdsat (V) (bias_switch_margin)
+     - at least 0.05
+     - 0.0551355
+     - ss_hot (0.055135 to 0.31566)
+     - extracted core
+   * - DAC bits' Vds less Vdsat in the crossing (V) (bias_bit_margin_edge)
+     - at least 0
+     - 0.0373231
+     - ss_hot (0.037323 to 0.11161)
+     - extracted core
+   * - switch drain above the tail (V) (bias_switch_headroom)
+     - at least 0.2
+     - 0.300494
+     - ss_hot (0.30049 to 0.42443)
+     - extracted core
+   * - off switch device under threshold (V) (bias_off_margin)
+     - at least 0.1
+     - 0.288716
+     - ff_hot (0.28872 to 0.39716)
+     - extracted core
+   * - switch pair, largest terminal voltage (V) (bias_thin_oxide)
+     - at most 1.98
+     - 1.90553
+     - ff_hot (1.6097 to 1.9055)
+     - extracted core
+   * - span of D's start over DLY (ps) (delay_span)
+     - at least 120
+     - 130.38
+     - ff_cold (130.38 to 178.63)
+     - extracted core
+   * - largest step of D's start (ps) (delay_step)
+     - at most 30
+     - 29.9325
+     - ss_hot (20.07 to 29.933)
+     - extracted core
+   * - smallest step of D's start (ps) (delay_monotonic)
+     - at least 0
+     - 17.086
+     - ff_cold (17.086 to 22.116)
+     - extracted core
+   * - DD - D, shortest (ps) (delay_width_low)
+     - at least 100
+     - 124.55
+     - ff_cold (124.55 to 176.87)
+     - extracted core
+   * - DD - D, longest (ps) (delay_width_high)
+     - at most 200
+     - 188.089
+     - ss_hot (126.82 to 188.09)
+     - extracted core
+   * - VBN after MOD 15 to 16 (%) (codestep_bias)
+     - at most 5
+     - 0.638378
+     - ss_hot (0.10861 to 0.63838)
+     - extracted core
+   * - settling after MOD 15 to 16 (ns) (codestep_settle)
+     - at most 10
+     - 3.628
+     - ss_hot (1.166 to 3.628)
+     - extracted core
+   * - settling after MOD 0 to 31, data held (ns) (codestep_up_settle)
+     - at most 1000
+     - 624.726
+     - ff_hot (546.94 to 624.73)
+     - extracted core
+   * - settling after MOD 31 to 0, data held (ns) (codestep_down_settle)
+     - at most 1000
+     - 2.2281
+     - ss_hot (1.6324 to 2.2281)
+     - extracted core
+   * - core power at MOD 0 (mW) (power_mod0)
+     - at most 45
+     - 44.31937
+     - tt
+     - extracted core
+   * - forced high against the held level (% of modulation) (force_high)
+     - at least -2, at most 2
+     - -0.01693475
+     - ff_hot (-0.016935 to -0.00035729)
+     - extracted core
+   * - forced low against the held level (% of modulation) (force_low)
+     - at least -2, at most 2
+     - -0.06590358
+     - ss_hot (-0.065904 to 0.0015783)
+     - extracted core
+   * - feedthrough while forced (% of modulation) (force_feedthrough)
+     - at most 2
+     - 0.03757196
+     - ff_hot (0.021536 to 0.037572)
+     - extracted core
+   * - forced high through the register (% of modulation) (cosim_force_high)
+     - at least -2, at most 2
+     - 0.02089
+     - tt
+     - extracted core, register in d_cosim
+   * - forced low through the register (% of modulation) (cosim_force_low)
+     - at least -2, at most 2
+     - -0.01317
+     - tt
+     - extracted core, register in d_cosim
+   * - feedthrough, forced through the register (%) (cosim_force_feedthrough)
+     - at most 2
+     - 0.2005
+     - tt
+     - extracted core, register in d_cosim
+   * - PE_OFF through the register, overshoot change (points) (cosim_pulse_gain)
+     - at least 5
+     - 6.442
+     - tt
+     - extracted core, register in d_cosim
+   * - ATEST with REP_EN through the register (%) (cosim_replica)
+     - at least -5, at most 5
+     - -0.4847
+     - tt
+     - extracted core, register in d_cosim
+   * - ATEST with REP_EN low (uA) (cosim_replica_off)
+     - at least -0.5, at most 0.5
+     - 2.826e-05
+     - tt
+     - extracted core, register in d_cosim
+   * - short-pattern jitter, each of 10 mismatch samples (ps) (jitter_mismatch)
+     - at most 30
+     - 23.35
+     - tt sample 1 (15.08 to 23.35)
+     - extracted core
+   * - replica error, each of 30 mismatch samples (%) (replica_mismatch)
+     - at least -5, at most 5
+     - 2.61731
+     - tt sample 8 (-1.4312 to 2.6173)
+     - extracted core
+
+The drawn core has its own configuration, ``signoff/ldd_core.toml``: zero
+errors in the kit's KLayout DRC deck and in Magic's full rules for
+ldd_switch, ldd_pulse and ldd_core, LVS matched for all three, and the
+coupling from P to OUTP against PN to OUTN (MIM and extracted wiring)
+equal to 0.00% (coupling_balance, at most 1%). That run ended
+SIGNOFF PASS. The run of ``signoff/ldd.toml`` ended SIGNOFF OPEN, because
+the pulse gain at ff_hot misses its row (3.97 points against 5). That row
+stands in ``signoff/pending`` with three recorded attempts, together with
+two open items of the project's own: the crossed corners
+(``doc/crossed.txt``) and the replica at MOD 1 to 3 (Curves).
+
+Each planted fault was caught in the same run:
+
+======================================= ==================================== ======================
+Fault (``tests/faults/``)               Slip                                 Caught by
+======================================= ==================================== ======================
+``swapped_data_pair.patch``             stage 1's data gates swapped         function_tt
+``narrow_stage3_load.patch``            one stage-3 load resistor 0.6 um     eye_prbs15_model
+                                        wide in place of 6 um
+``update_from_spare_bits.patch``        update register loads bits 7 to 4    logic_bench
+``short_coupler.patch`` (ldd_core)      one coupler drawn 1 um short         LVS
+======================================= ==================================== ======================
+
+The model against the transistors at each corner, from the same run
+(bench ``model``):
+
+.. list-table:::header-rows: 1
+
+   * - corner
+     - PRBS15 eye (%)
+     - PRBS7 jitter, model (ps)
+     - PRBS7 jitter, transistors (ps)
+     - gap (ps)
+     - rise, model and transistors (ps)
+     - fall, model and transistors (ps)
+     - PRBS15 CPU (s)
+   * - tt
+     - 95.32
+     - 23.02
+     - 24.11
+     - 1.089
+     - 70.59, 70.46
+     - 75.99, 75.92
+     - 35.2
+   * - ss_hot
+     - 94.38
+     - 21.3
+     - 23.17
+     - 1.871
+     - 85.66, 82.8
+     - 81.76, 78.19
+     - 42
+   * - ss_cold
+     - 94.3
+     - 25.94
+     - 27.5
+     - 1.555
+     - 71.02, 70.86
+     - 69.77, 68.86
+     - 33.1
+   * - ff_cold
+     - 97.25
+     - 20.99
+     - 22.61
+     - 1.615
+     - 70.59, 69.41
+     - 75.94, 74.03
+     - 33.6
+   * - ff_hot
+     - 93.24
+     - 14.58
+     - 15.25
+     - 0.6766
+     - 73.37, 72.91
+     - 89.48, 89.84
+     - 32.7
+
+A PRBS15 run of the model took 33 to 42 s of CPU on one thread, and a
+transistor PRBS7 run 179 to 191 s, with every core of the machine busy. At
+every corner the model's parameters were read from its own block runs, and
+no slow settling over 0.2% of the modulation was found after the 20-bit
+runs, so k was 0.
+
+Curves
+------
+
+Each picture comes from the make target named in its caption, which reruns
+its transistor simulations through ``signoff sim`` on
+``benches/datasheet.toml``. That configuration includes the sign-off
+configuration, so its models, corners, extracted core and cell netlists are
+those of the results above. The pictures were drawn on commit 3459362,
+whose circuit is the one signed off here. Its data sources rounded the
+input edges to 48 ps after the first 10 ns (Data edges of 48 ps, in the
+design failures).
+
+.. image:: eyes.png
+
+The laser-die current with PRBS7 at MOD 31 and each corner's codes
+(``make plot-eyes``). No bit is in error at any corner.
+
+.. image:: modulation.png
+   :width: 49%
+.. image:: delay.png
+   :width: 49%
+
+Left, the settled modulation against MOD (``make plot-modulation``), 30.79
+to 31.06 mApp at MOD 31. Right, the start of D after the data input against DLY
+(``make plot-delay``), which spans 130.4 ps (ff_cold) to 178.6 ps
+(ss_hot).
+
+.. image:: overshoot.png
+   :width: 49%
+.. image:: replica.png
+   :width: 49%
+
+Left, the overshoot of one edge each way against PEA at each corner's DLY,
+with the level of PE_OFF dashed (``make plot-overshoot``). PEA 0 gives the
+PE_OFF level exactly. Right, the replica current on ATEST against one
+hundredth of the modulation (``make plot-replica``). The replica rows judge
+MOD 4, 16 and 31, where the error stays under 1%. Below MOD 4 the replica
+reads low, by up to 14.1% at MOD 1 (ss_cold), which stands open in
+``signoff/pending``.
+
+.. image:: power.png
+   :width: 49%
+
+Core power from VDD against MOD at tt with DLY and PEA at 7
+(``make plot-power``). It stays at 44.31 to 44.32 mW, because a bit that is
+off draws nothing and the current of a bit that is on flows from the laser
+rail.
+
+Pulse codes
+-----------
+
+The delay and amplitude codes that every bench runs at each corner come from
+``make sweep`` (``benches/pe_codes.csv``, records in ``doc/sweeps/``). At each
+corner the sweep runs one laser edge each way for every pair of codes and
+with the pulse off, checks the 12 lowest overshoots on a short pattern, and
+confirms the best three that keep the jitter under 30 ps and both edges
+under 90 ps with PRBS7. It runs the sign-off configuration's own bench
+``sweep`` on the extracted core. The table was swept on 666011c, with the
+circuit of 02c806d and the input edges rounded as described under Curves.
+
+======= === === =================== ====================== ==========================
+Corner  DLY PEA Overshoot, pulse    Overshoot at the codes D's start against the
+                off                                        laser's mid-level crossing
+======= === === =================== ====================== ==========================
+tt      2   7   24.6%               18.3%                  -20 ps
+ss_hot  1   7   15.2%               9.6%                   -46 ps
+ss_cold 1   7   26.3%               19.1%                  -39 ps
+ff_cold 3   7   24.6%               19.1%                  -10 ps
+ff_hot  4   7   20.6%               16.7%                  +20 ps
+======= === === =================== ====================== ==========================
 
 Design
 ------
@@ -273,22 +708,45 @@ targets are not run.
 Results
 ~~~~~~~
 
-The figures below were printed by the commands in the table on commit
-8f26858. The flow itself took 109 s and the whole flow bench 1 min 52 s.
-The routed block has 42 cells with 650.6 um2 of cell area, besides 30 tap
-cells.
+In ``.ci/run`` on cb07991 the testbench found no mismatch and no unknown
+output, and the flow gave no violation, 12.78 ns of setup slack and
+0.248 ns of hold slack (results table). A run of
+``signoff sim signoff/ldd.toml flow`` on 8f26858 gave the same figures and
+showed where they fall: the setup slack at the slow corner (14.804 ns at the
+fast one) and the hold slack at the fast corner (0.351 ns at the slow one).
+There the flow took 109 s, and the routed block has 42 cells with
+650.6 um2 of cell area, besides 30 tap cells.
 
-==================== ====== ===================== ================================================= =======
-Figure               Value  Corner                Command                                           Commit
-==================== ====== ===================== ================================================= =======
-treg.failures        0      none (logic)          ``signoff sim signoff/ldd.toml treg --corner tt`` 8f26858
-treg.unknown_outputs 0      none (logic)          ``signoff sim signoff/ldd.toml treg --corner tt`` 8f26858
-flow.violations      0      none (routing)        ``signoff sim signoff/ldd.toml flow --corner tt`` 8f26858
-flow.setup_slack_ns  12.780 slow (14.804 at fast) ``signoff sim signoff/ldd.toml flow --corner tt`` 8f26858
-flow.hold_slack_ns   0.248  fast (0.351 at slow)  ``signoff sim signoff/ldd.toml flow --corner tt`` 8f26858
-==================== ====== ===================== ================================================= =======
+Test pins on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-TESTPINS_PLACEHOLDER
+The bench ``cosim`` (``benches/cosim.tcl``) runs the whole macro on
+transistors at tt with the register in the loop. It compiles
+``rtl/ldd_treg.sv`` with Icarus into its run folder, and ngspice runs the
+register inside the d_cosim code model (``simulation="ivlng"``). TCK, RST_N,
+SHIFT, UPDATE and SDI come from PWL sources through analog-to-digital bridges
+with a single threshold at VDD/2. FORCE_EN, FORCE_VAL, PE_OFF and REP_EN
+leave through digital-to-analog bridges with 100 ps edges and the harness's
+1 kohm. TCK runs at 1 GHz, and the data are held while the register shifts.
+In every measured window the bench checks that the four pins stand at the
+levels the register was given, and fails otherwise.
+
+After reset the data give one edge each way at MOD 31 and the corner's
+pulse codes, then hold each level for 10 ns. The register then forces the
+current high and then low while the data toggle, turns the pulse stage off
+for one edge each way, and finally sets REP_EN with PE_OFF low again.
+Turning the pulse stage off dips the laser current by 1.7 mA for about
+2 ns. The REP_EN command, which also clears PE_OFF, lifts it by 0.9 mA,
+and the lift decays over about 10 ns. REP_EN connects the replica's gates
+to the bits' bias line VBD, which dips by about 1.2 mV and takes about a
+microsecond to recover. ATEST reaches 90% of its final current 7 ns after
+the update, 99% after 74 ns and 99.9% after 640 ns, so the run ends 1.5 us
+after the update.
+
+.. image:: test_pins.png
+
+The picture comes from ``make cosim-png`` on commit 16ad8e3. The figures
+of the cosim rows are in the results table.
 
 Real-number model
 -----------------

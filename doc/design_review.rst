@@ -262,9 +262,9 @@ Review of the revised plan
 Status
 ------
 
-Every row that covers R1 to R8, S1 to S5, C1 to C7 and D1 to D5 is run in
-``signoff run`` at the five corners on the extracted core, except the pulse
-gain of C1 at ff_hot, which stands in ``signoff/pending`` with its three
-attempts. C6 is run as ``make eye`` and ``make check`` in a fresh clone with
-an empty HOME. The model bench covers the compliance part of R2 at every
-corner.
+In ``.ci/run`` on cb07991 every row that covers R1 to R8, S1 to S5, C1 to C7
+and D1 to D5 is met at the five corners, with the core simulated as its
+extracted layout, except the pulse gain of C1 at ff_hot (3.97 points against
+5), which stands in ``signoff/pending`` with its three attempts. C6 is run as
+``make eye`` and ``make check`` in a fresh clone with an empty HOME. The
+model bench covers the compliance part of R2 at every corner.

@@ -528,34 +528,59 @@ The model bench runs at every corner, and the figures below are from
 
 Overshoot of 3% against 19% at tt
    The first model shaped the switch current as a three-pole edge fitted to
-   the cascode's 20-80% time. The laser current then overshot by 3% where the
-   transistors gave 19%, because the cascode's channel current itself
+   the cascode's 20-80% time. The laser current then overshot by 3% where
+   the transistors gave 19%, because the cascode's channel current itself
    overshoots by 19% on a rising edge: the tail node recovers after the
-   crossing and its charge flows through the side that is on. The model now
-   adds that charge as a first-order lag of the steered share, fitted to the
-   area and peak of the measured overshoot (0.86 of the share with 75 ps at
-   tt), and the laser current's overshoot agrees within about 1 point.
+   crossing and its charge flows through the side that turns on. A
+   first-order lag of the steered share, fitted to the area and peak of
+   that overshoot, brought the laser's overshoot within about 1 point at
+   tt.
 
 Stack never at half current
    The compliance run pulled the pad down to 0.3 V, where the stack still
    carried 72% of its current, so no 50% point was found. The pad is now
    pulled to 0 V.
 
-Jitter 8.4 ps under the transistors' at ff_cold
-   With every parameter read from the block runs, the model's rising and
-   falling mid-level crossings after long runs lay 1.4 ps early and 5.7 ps
-   late against the transistors', so its duty-cycle distortion and its
-   jitter came out low (14.3 against 22.7 ps at ff_cold, 20.6 against
-   24.2 ps at tt). The switch delays are now trimmed by those two offsets,
-   read from the long-run step, and the gaps fell to 0.6 and 2.1 ps. At
-   ss_hot the trim moved the other way (9.4 ps after it, 0.2 ps before),
-   because after an isolated bit the model's ring crosses mid-level about
-   10 ps further from the centre than the transistors' does. The model
-   rings a little longer after the overshoot than the transistors, which is
-   not explained yet.
+Jitter gap of 8.4 ps at ff_cold and 9.4 ps at ss_hot
+   With the fitted edges the model's jitter lay 0.2 (ss_hot) to 8.4 ps
+   (ff_cold) from the transistors', mostly as duty-cycle distortion, and the
+   model rang on after the overshoot where the transistors' current fell
+   smoothly. Trimming the switch delays on the laser's mid-level crossings
+   after the long-run step gave 0.6 to 9.4 ps, worse at ss_hot, because
+   after an isolated bit the model's ring crossed mid-level about 10 ps
+   further from the centre than the transistors'. Two causes were found.
+   The fitted lag decayed faster than the measured overshoot of the switch
+   current, and the output capacitance, read at 10 MHz (853 fF at ss_hot),
+   is 655 fF with 0.70 mS of loss at 2 GHz in the core's own admittance. The
+   model now takes the switch and pulse currents after each edge as tables
+   of the measured currents, and the output as a capacitance beside a series
+   RC that matches the core's admittance at 2 GHz. Without any trim the
+   gaps fell to 0.7 (ff_hot) to 1.9 ps (ss_hot) in ``.ci/run`` on 172b1d4,
+   and the model's 20-80% times came within 3.6 ps of the transistors'.
+
+Model bench stopped by a slow predriver
+   The planted fault that narrows one stage-3 load resistor left the switch
+   current short of 80% within the 1 ns that the first bench read, so the
+   bench stopped at four corners and the fault was not caught. The edge
+   tables now run 4 ns after each edge, and the description of the edges
+   that the bench prints no longer stops it. With the fault the PRBS15 eye
+   of the model falls to -28% at ss_hot and 30% at ff_hot.
 
 Benches and measurement
 -----------------------
+
+CI over 30 minutes
+   With the model bench, the cosim bench and the flow added, ``.ci/run``
+   took 1823 s on 4a4fd9f and 2151 s on 172b1d4, which shared the machine
+   with two single runs. The planted predriver fault reruns the model bench
+   at five corners, and signoff gave those reruns two or three at a time,
+   each about 250 s, most of it the transistors' PRBS7. The model bench now
+   starts that PRBS7 in its own folder beside its block runs, so a rerun
+   takes about 150 s where cores are free. The code-step bench's two 1.6 us
+   runs with the data held took steps of at most 50 ps, and now 200 ps. At
+   ff_hot the bench then took 315 s beside the faults of a CI run, where the
+   two whole runs before had given it 470 and 590 s on a full machine, and
+   the settling after MOD 0 to 31 moved from 624.69 to 624.73 ns.
 
 Data edges of 48 ps
    The data sources wrote their times to four figures, so past 10 ns a 50 ps
