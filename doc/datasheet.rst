@@ -84,8 +84,8 @@ cb07991, in a fresh clone with an empty HOME. ``signoff run
 signoff/ldd.toml`` simulated ldd_core (switch, cascodes, VCAS replica, pulse
 stage, couplers and snubbers) as its extracted layout, and the predriver,
 the delay line and the DAC as their schematic netlists, with junction areas
-and the wire loads of the floorplan note (``doc/floorplan.rst``). Worst is over the five corners unless a
-corner is named, and the range in brackets is over the corners. The table
+and the wire loads of the floorplan note (``doc/floorplan.rst``). Worst is
+over the five corners unless a corner is named, and the range in brackets is over the corners. The table
 was written by ``tools/results_table.py`` from that run's
 ``build/signoff/ldd/report.json``.
 
@@ -385,7 +385,8 @@ Fault (``tests/faults/``)               Slip                                 Cau
 The model against the transistors at each corner, from the same run
 (bench ``model``):
 
-.. list-table:::header-rows: 1
+.. list-table::
+   :header-rows: 1
 
    * - corner
      - PRBS15 eye (%)
