@@ -25,6 +25,8 @@ foreach name {dj_ps bit_errors rise_ps fall_ps} {
 }
 if {[dict get $figures edge_fault] ne ""} {
     puts "no edge times: [dict get $figures edge_fault]"
+} else {
+    puts "slowest of [dict get $figures edges] edges: rise into bit [dict get $figures rise_bit], fall into bit [dict get $figures fall_bit]"
 }
 puts "dly_code = $dly"
 puts "pea_code = $pea"

@@ -140,7 +140,8 @@ proc ldd::measure::edge_time {wave low high start direction ui} {
 
 # bits: the pattern driven from time start, one bit each ui; measured_count
 # bits from index measured_from are judged, and a bit must follow them.
-# Returns a dict of figures in ps and bits.
+# Returns a dict of figures in ps and bits; rise_bit and fall_bit index the
+# slowest edges.
 proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max_latency_ui 4}} {
     set count [expr {$measured_from + $measured_count}]
     if {$measured_from < 1 || $measured_count < 8 || $count >= [llength $bits]} {
@@ -197,19 +198,35 @@ proc ldd::measure::pattern {wave bits start ui measured_from measured_count {max
     set residuals [lsort -real $residuals]
     set jitter [expr {[lindex $residuals end] - [lindex $residuals 0]}]
 
-    # edges after the longest runs
-    set rise_start [expr {$start + ($measured_from + $run0_start + $run0_length + $shift) * $ui + $phase}]
-    set fall_start [expr {$start + ($measured_from + $run1_start + $run1_length + $shift) * $ui + $phase}]
-    # a waveform too broken for edges still gives its errors and jitter;
-    # the edges then stay empty and edge_fault says why
+    # every edge of the judged bits, 20-80% of the settled levels, slowest
+    # rise and fall reported; a waveform too broken for edges still gives its
+    # errors and jitter, with the edges empty and edge_fault saying why
     set figures [dict create dj_ps [expr {$jitter * 1e12}] bit_errors $errors high $high low $low \
         latency_ps [expr {(($shift * $ui) + $phase) * 1e12}] crossings [llength $residuals] \
-        rise_ps "" fall_ps "" edge_fault ""]
+        rise_ps "" fall_ps "" rise_bit "" fall_bit "" edges 0 edge_fault ""]
     if {[catch {
-        dict set figures rise_ps [expr {[edge_time $wave $low $high $rise_start 1 $ui] * 1e12}]
-        dict set figures fall_ps [expr {[edge_time $wave $low $high $fall_start -1 $ui] * 1e12}]
+        set slowest [dict create 1 {0 ""} -1 {0 ""}]
+        set edges 0
+        for {set index $measured_from} {$index < $count} {incr index} {
+            set bit [lindex $bits $index]
+            if {$bit == [lindex $bits $index-1]} continue
+            set direction [expr {$bit ? 1 : -1}]
+            set edge_start [expr {$start + ($index + $shift) * $ui + $phase}]
+            set time [edge_time $wave $low $high $edge_start $direction $ui]
+            if {$time > [lindex [dict get $slowest $direction] 0]} {
+                dict set slowest $direction [list $time $index]
+            }
+            incr edges
+        }
+        foreach {name direction} {rise 1 fall -1} {
+            lassign [dict get $slowest $direction] time index
+            if {$index eq ""} {error "no [expr {$direction > 0 ? {rising} : {falling}}] edge in the judged bits"}
+            dict set figures ${name}_ps [expr {$time * 1e12}]
+            dict set figures ${name}_bit $index
+        }
+        dict set figures edges $edges
     } message]} {
-        dict set figures rise_ps ""
+        foreach name {rise_ps fall_ps rise_bit fall_bit} {dict set figures $name ""}
         dict set figures edge_fault $message
     }
     return $figures

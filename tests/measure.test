@@ -10,11 +10,11 @@ set work [makeDirectory measure_work]
 set ui 400e-12
 set pattern [ldd::prbs::framed [ldd::prbs::prbs7] 20 8]
 
-proc measure {offsets {rise 60e-12} {fall 60e-12} {latency 150e-12} {bits ""}} {
+proc measure {offsets {rise 60e-12} {fall 60e-12} {latency 150e-12} {bits ""} {durations {}}} {
     global work ui pattern
     if {$bits eq ""} {set bits $pattern}
     set path [file join $work wave.txt]
-    synthetic_wave $path $bits $ui $latency $rise $fall 20.0 51.0 $offsets
+    synthetic_wave $path $bits $ui $latency $rise $fall 20.0 51.0 $offsets $durations
     return [ldd::measure::pattern [ldd::measure::read_wave $path] $bits 0.0 $ui 20 127]
 }
 
@@ -30,6 +30,21 @@ for {set i 21} {$i < 147} {incr i} {
         set last_edge $i
     }
 }
+
+# edges of the measured bits: after the longest runs, after isolated bits,
+# and every one
+set edge_count 0
+for {set i 20} {$i < 147} {incr i} {
+    set bit [lindex $pattern $i]
+    if {$bit == [lindex $pattern $i-1]} continue
+    incr edge_count
+    set isolated [expr {[lindex $pattern $i-2] == $bit}]
+    if {$bit == 0 && $isolated} {lappend after_isolated_one $i}
+    if {$bit == 1 && $isolated} {lappend after_isolated_zero $i}
+    if {$bit == 0} {lappend falls $i} else {lappend rises $i}
+}
+lassign [ldd::prbs::longest_run [lrange $pattern 20 146] 1] run1_start run1_length
+set longest_fall [expr {20 + $run1_start + $run1_length}]
 
 test prbs7-length {one period, balanced} -body {
     set bits [ldd::prbs::prbs7]
@@ -80,6 +95,58 @@ test edges-swapped {rise 80 ps and fall 50 ps} -body {
     set figures [measure {} 80e-12 50e-12]
     list [near [dict get $figures rise_ps] 80 0.5] [near [dict get $figures fall_ps] 50 0.5]
 } -result {1 1}
+
+test edges-every {every edge of the measured bits is timed} -body {
+    set figures [measure {}]
+    list [dict get $figures edges] [expr {$edge_count > 60}] [lindex $falls 0] [dict get $figures fall_bit]
+} -result [list $edge_count 1 [lindex $falls 0] [lindex $falls 0]]
+
+test edges-slow-isolated {a slow fall after an isolated one, not after the longest run, is the figure} -body {
+    set slow [lindex $after_isolated_one 2]
+    set figures [measure {} 60e-12 60e-12 150e-12 "" [dict create $slow 75e-12]]
+    list [expr {$slow != $longest_fall}] [near [dict get $figures fall_ps] 75 0.5] \
+        [expr {[dict get $figures fall_bit] == $slow}] [near [dict get $figures rise_ps] 60 0.5]
+} -result {1 1 1 1}
+
+test edges-slow-rise {a slow rise after an isolated zero is the rise, the falls stay} -body {
+    set slow [lindex $after_isolated_zero end]
+    set figures [measure {} 60e-12 60e-12 150e-12 "" [dict create $slow 82e-12]]
+    list [near [dict get $figures rise_ps] 82 0.5] [expr {[dict get $figures rise_bit] == $slow}] \
+        [near [dict get $figures fall_ps] 60 0.5]
+} -result {1 1 1}
+
+test edges-worst-first {of two slow falls the slower one is reported, slower first} -body {
+    set a [lindex $falls 3]
+    set b [lindex $falls end-3]
+    set figures [measure {} 60e-12 60e-12 150e-12 "" [dict create $a 78e-12 $b 70e-12]]
+    list [near [dict get $figures fall_ps] 78 0.5] [expr {[dict get $figures fall_bit] == $a}]
+} -result {1 1}
+
+test edges-worst-last {of two slow falls the slower one is reported, slower last} -body {
+    set a [lindex $falls 3]
+    set b [lindex $falls end-3]
+    set figures [measure {} 60e-12 60e-12 150e-12 "" [dict create $a 70e-12 $b 78e-12]]
+    list [near [dict get $figures fall_ps] 78 0.5] [expr {[dict get $figures fall_bit] == $b}]
+} -result {1 1}
+
+test edges-isolated-short {an isolated one that never reaches 80% has no edge times} -body {
+    set path [file join $work clipped.txt]
+    synthetic_wave $path $pattern $ui 150e-12 60e-12 60e-12 20.0 51.0
+    set one [expr {[lindex $after_isolated_one 1] - 1}]
+    lassign [ldd::measure::read_wave $path] times values
+    set from [expr {$one * $ui}]
+    set to [expr {$from + 2 * $ui}]
+    set handle [open $path w]
+    # the ramps of the isolated one stop at 70% of the swing
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {set value [expr {min($value, 20.0 + 0.7 * 31.0)}]}
+        puts $handle "$time $value"
+    }
+    close $handle
+    set figures [ldd::measure::pattern [ldd::measure::read_wave $path] $pattern 0.0 $ui 20 127]
+    list [dict get $figures bit_errors] [dict get $figures rise_ps] [dict get $figures fall_ps] \
+        [string match "*reaches 20-80%*" [dict get $figures edge_fault]]
+} -result {0 {} {} 1}
 
 test bit-errors-flipped {two flipped bits are counted} -body {
     set bits $pattern
