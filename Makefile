@@ -88,26 +88,41 @@ cosim-png: tools netlists layout extract
 	tclsh tools/test_pins.tcl build/signoff/ldd.sim.cosim/spec/cosim/tt doc/test_pins.png "make cosim-png" || status=1; \
 	exit $$status
 
-# pulse codes of every corner; each run rewrites its row of benches/pe_codes.csv
-SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+# pulse codes of each process, chosen against all of its corners and
+# crossings at once on a committed circuit: one edge each way at every code
+# and corner, then prbs7 at each corner for the best candidates; rewrites
+# the process's row of benches/pe_codes.csv and its record doc/sweeps/PROCESS.csv
+SWEEP_CORNERS := tt ss_hot ss_cold ss_cold_1v98 ss_passives_low ff_cold ff_hot ff_hot_1v62 ff_passives_high
+SWEEP_CANDIDATES := 4
 sweep: tools netlists layout extract
-	@status=0; for corner in $(SWEEP_CORNERS); do \
-	  signoff sim signoff/ldd.toml sweep --corner $$corner || status=1; \
+	@git diff --quiet HEAD -- . ':!benches/pe_codes.csv' ':!doc/sweeps' \
+	  || { echo "make sweep runs on a committed circuit; commit the changes first"; exit 1; }
+	@set -e; rm -rf build/sweep; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim benches/crossed.toml sweep_ring --corner $$corner -j 1; \
+	done; \
+	for process in tt ss ff; do \
+	  tclsh tools/sweep_choose.tcl candidates $$process $(SWEEP_CANDIDATES) $$(printf '%s\n' $(SWEEP_CORNERS) | grep "^$$process"); \
+	done; \
+	signoff sim benches/crossed.toml sweep_prbs7 --corner $$(echo $(SWEEP_CORNERS) | tr ' ' ,) -j 2; \
+	status=0; for process in tt ss ff; do \
+	  tclsh tools/sweep_choose.tcl choose $$process $$(printf '%s\n' $(SWEEP_CORNERS) | grep "^$$process") || status=1; \
 	done; exit $$status
 
-# each block's shortest bench at the crossed corners, outside CI; the rows'
-# lines go to doc/crossed.txt, misses too
+# every bench with a row at every corner, at the four crossings of the
+# specification's ranges and the process's codes, outside CI; the rows go to
+# doc/crossed.txt, misses too. Mismatch samples are left out (--samples 0),
+# since the mismatch rows are set at the typical corner.
 CROSSED_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_passives_low ff_passives_high
-CROSSED_BENCHES := bias swing delay ring prbs7
+CROSSED_BENCHES := bias swing delay ring codestep prbs7 model
 crossed: tools netlists layout extract
-	@mkdir -p build/crossed; record=doc/crossed.txt; \
-	echo "# rows at the crossed corners of benches/crossed.toml; written by make crossed" > $$record; \
-	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	  log=build/crossed/$$bench.$$corner.log; \
-	  signoff sim benches/crossed.toml $$bench --corner $$corner > $$log 2>&1 \
-	    || echo "$$bench at $$corner: signoff sim exited non-zero (a missed row or a failed run), see $$log" >> $$record; \
-	  grep '^row ' $$log >> $$record || echo "$$bench at $$corner: no rows printed" >> $$record; \
-	done; done; cat $$record
+	@mkdir -p build/crossed; record=doc/crossed.txt; log=build/crossed/crossed.log; \
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$(echo $(CROSSED_CORNERS) | tr ' ' ,) \
+	  --samples 0 -j 8 > $$log 2>&1; status=$$?; \
+	{ echo "# rows of $(CROSSED_BENCHES) at $(CROSSED_CORNERS) (benches/crossed.toml), at each process's codes, on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'); written by make crossed"; \
+	  grep '^row ' $$log || echo "no rows printed"; \
+	  [ $$status = 0 ] || echo "signoff sim exited with $$status (a missed row or a failed run), see $$log"; } > $$record; \
+	cat $$record; exit $$status
 
 # eyes of the real-number model: prbs7 at tt and prbs15 at its worst corner,
 # into build/model; the model bench runs at every corner

@@ -6,8 +6,8 @@ foreach file {measure.tcl stimulus.tcl timing.tcl bench.tcl register.tcl} {
     source [file join $root tcl $file]
 }
 
-lassign [ldd::bench::signoff_run cosim] corner folder header
-lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
+lassign [ldd::bench::signoff_run cosim] corner folder header process
+lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $process] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea]
 
 # TCK runs at 1 GHz so that the shifts cost little simulated time. The

@@ -6,8 +6,8 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl stimulus.tcl model.tcl} 
     source [file join $root tcl $file]
 }
 
-lassign [ldd::bench::signoff_run model] corner folder header
-lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
+lassign [ldd::bench::signoff_run model] corner folder header process
+lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $process] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
 set start $ldd::timing::start
 set ui $ldd::timing::ui

@@ -5,8 +5,8 @@ foreach file {prbs.tcl measure.tcl timing.tcl bench.tcl} {
     source [file join $root tcl $file]
 }
 
-lassign [ldd::bench::signoff_run pattern] corner folder header
-lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $corner] dly pea
+lassign [ldd::bench::signoff_run pattern] corner folder header process
+lassign [ldd::bench::codes_for [file join $root benches pe_codes.csv] $process] dly pea
 set codes [dict create modcode 31 dlycode $dly peacode $pea pe_off 0 force_en 0 force_val 0 rep_en 0]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "prbs7"}]
 

@@ -139,26 +139,27 @@ proc ldd::bench::run {folder deck outputs} {
     return [expr {$user + $system}]
 }
 
-# dly and pea codes of a corner from the committed table
-proc ldd::bench::codes_for {table corner} {
+# dly and pea codes of a process (tt, ss or ff) from the committed table;
+# a part is trimmed once, so every corner of a process runs its row
+proc ldd::bench::codes_for {table process} {
     set handle [open $table r]
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue
         set fields [split $line ,]
-        if {[lindex $fields 0] eq "corner"} continue
+        if {[lindex $fields 0] eq "process"} continue
         if {[llength $fields] < 3} {error "$table: short line: $line"}
         lassign $fields name dly pea
-        if {$name eq $corner} {
+        if {$name eq $process} {
             if {![string is integer -strict $dly] || ![string is integer -strict $pea]
                     || $dly < 0 || $dly > 7 || $pea < 0 || $pea > 7} {
-                error "$table: bad codes for $corner: $line"
+                error "$table: bad codes for $process: $line"
             }
             return [list $dly $pea]
         }
     }
-    error "$table: no codes for corner $corner"
+    error "$table: no codes for process $process"
 }
 
 # runs decks in their folder, jobs at a time, each ngspice on one thread;
@@ -194,15 +195,15 @@ proc ldd::bench::run_all {folder decks jobs} {
     return $failures
 }
 
-# corner, run folder and model and netlist lines that signoff gives a
-# command bench; a missing variable stops the bench
+# corner, run folder, model and netlist lines and process that signoff gives
+# a command bench; a missing variable stops the bench
 proc ldd::bench::signoff_run {bench} {
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_PROCESS} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             puts stderr "$bench: $name is not set"
             exit 1
         }
     }
     return [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_DIR) \
-        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
+        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"] $::env(SIGNOFF_PROCESS)]
 }

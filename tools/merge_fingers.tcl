@@ -1,7 +1,8 @@
 # fingers with the same gate, bulk, model, finger size and pair of diffusion
 # nets become one device with nf fingers; every other line is copied. The
 # fingers of one device share all four nets only while the extraction is
-# capacitance only.
+# capacitance only. A transistor parameter other than w, l, ad, as, pd and
+# ps stops the merge, since the merged line would drop it.
 if {[llength $argv] != 2} {
     puts stderr "usage: merge_fingers.tcl EXTRACTED MERGED"
     exit 1
@@ -39,17 +40,18 @@ foreach line $joined {
             puts stderr "merge_fingers: unread parameter $word in $name"
             exit 1
         }
-        dict set values [string tolower $key] $value
+        set key [string tolower $key]
+        if {$key ni {w l ad as pd ps}} {
+            puts stderr "merge_fingers: parameter $key of $name would be lost in the merge"
+            exit 1
+        }
+        dict set values $key $value
     }
     foreach key {w l} {
         if {![dict exists $values $key]} {
             puts stderr "merge_fingers: $name has no $key"
             exit 1
         }
-    }
-    if {[dict exists $values m] || [dict exists $values nf]} {
-        puts stderr "merge_fingers: $name is already multiplied"
-        exit 1
     }
 
     # a finger drawn the other way round is the same device
