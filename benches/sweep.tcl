@@ -91,7 +91,7 @@ switch -- $stage {
             exit 1
         }
         set handle [open $path r]
-        set candidates [string trim [read $handle]]
+        set candidates [split [string trim [read $handle]] \n]
         close $handle
         set bits [ldd::prbs::framed [ldd::prbs::prbs7] $ldd::timing::lead $ldd::timing::trail]
         set decks {}
@@ -115,7 +115,7 @@ switch -- $stage {
                 [dict get $figures rise_ps] [dict get $figures fall_ps]]
         }
         write_csv [file join $results $corner.prbs7.csv] "dly,pea,dj_ps,bit_errors,rise_ps,fall_ps" $rows
-        puts "prbs7 at $corner for [llength $rows] candidates"
+        puts "candidates = [llength $rows]"
     }
     default {
         puts stderr "sweep: no stage '$stage'"

@@ -259,6 +259,88 @@ Review of the revised plan
      - bias bench (tail window, bit margin at the edge); ring bench
        (ring_sag at ff_cold and ss_cold)
 
+Review of the drawn core and of the second-phase plan
+-----------------------------------------------------
+
+The landed design (every locked row met at the five corners with ldd_core
+extracted) was run again on a clean clone and its benches read for where
+their figures come from. A further review worked cases through the plan of
+the second phase from the kit's model cards and the landed figures. The
+entries below are those of that work that the operating range covers; the
+power-up fault and the model's parameters are listed with their own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L2
+     - The fall was timed on the edge after the longest run. Timed on every
+       edge, the falls after isolated ones at ff_hot take 92.3 to 92.6 ps,
+       and a single fall at ff, 105 C, 1.62 V 93.2 ps. The native follower's
+       replica never sees the follower's 0.24 V drain-source drop, stage 3's
+       swing and the tail follow the resistor corner, and the pulse adds
+       about 2.4 ps to the fall.
+     - breaks a locked row
+     - Every edge of the judged period is timed and the slowest reported.
+       The follower's replica sits at the follower's own drain-source
+       voltage, and the swing and the tail no longer follow the poly
+       resistance against the transistors.
+     - prbs7 (rise_20_80, fall_20_80, edges_85 at the five corners);
+       ``make crossed``; the measurement's tests
+   * - L3
+     - Each corner ran codes swept at that corner, but a part is trimmed
+       once at room temperature. At ff_hot, ff_cold's codes gave a 91.3 ps
+       fall. The table was swept on uncommitted changes, and two rows printed
+       the table, not a simulation.
+     - breaks the fall row in use
+     - One code row per process, chosen by ``make sweep`` against every
+       corner and crossing of the process on a committed circuit. The ring
+       bench runs DLY - 1 and DLY + 1 beside the table's DLY.
+     - ring bench (ring_dly_best, ring_dly_inside, ring_pea_on); the sweep
+       records in ``doc/sweeps``
+   * - L4
+     - The tail level rests on a 1.3 by 0.15 um replica (3 sigma about
+       23 mV against 14 mV of margin at ss_cold) and a poly resistor, and it
+       leaves its window at all four crossings (0.329 to 0.532 V).
+     - breaks the tail rows on part of the parts and at the crossings
+     - Tail referred to devices, with a replica drawn for 3 sigma under
+       10 mV.
+     - bias bench with 30 mismatch samples at tt; ``make crossed``
+   * - L5
+     - The replica rows judged MOD 4, 16 and 31. At MOD 1 the replica read
+       5.8 to 14.1% low, at MOD 3 10.4% low at ss_cold.
+     - breaks the replica row below MOD 4
+     - Replica bits sized so that every code holds.
+     - swing bench at every code from 1 to 31
+   * - L7
+     - The bias, swing and code-step decks ran DLY 3 and PEA 4, the finger
+       merge dropped any parameter it did not know, and a stray Tcl error
+       file was committed.
+     - degrades trust
+     - The decks run the process's codes, the merge fails on an unknown
+       parameter, and the file is gone.
+     - the decks' printed codes; the merge's tests
+   * - P4
+     - The pulse saturates: at ff_hot PEA 5 to 7 gains 0.3 point and PEA 6
+       to 7 0.04 point, and at the crossings the pulse must take 38 to 41% of
+       the ring off where it takes 22 to 26%.
+     - breaks the pulse-gain and overshoot rows
+     - The cause is found and removed before the pulse is scaled, and the
+       snubber leaves at most about 26% at the crossings.
+     - ring bench at every corner; ``make crossed``; power bench
+   * - P5
+     - A start-up bench, rows at MOD 8 and 16 by PRBS7 and the loop's
+       settling would add about 40 minutes to a CI of 23 to 29.
+     - breaks the 30-minute aim
+     - Each new bench is sized against CI time before it is written; the
+       long runs are make targets.
+     - the CI time of a clean clone
+
 Status
 ------
 
