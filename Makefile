@@ -93,7 +93,7 @@ cosim-png: tools netlists layout extract
 # and corner, then prbs7 at each corner for the best candidates; rewrites
 # the process's row of benches/pe_codes.csv and its record doc/sweeps/PROCESS.csv
 SWEEP_CORNERS := tt ss_hot ss_cold ss_cold_1v98 ss_passives_low ff_cold ff_hot ff_hot_1v62 ff_passives_high
-SWEEP_CANDIDATES := 4
+SWEEP_CANDIDATES := 3
 sweep: tools netlists layout extract
 	@git diff --quiet HEAD -- . ':!benches/pe_codes.csv' ':!doc/sweeps' \
 	  || { echo "make sweep runs on a committed circuit; commit the changes first"; exit 1; }
