@@ -994,8 +994,8 @@ C {devices/lab_pin.sym} 2120 630 0 0 {name=p494 lab=RBD0}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=p495 lab=MODE0}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=p496 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 980 0 0 {name=MRBIT0
-W=2.4
-L=1.2
+W=7.2
+L=3.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1009,10 +1009,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 950 0 0 {name=p501 lab=RBD0}
 C {devices/lab_pin.sym} 2120 1010 0 0 {name=p502 lab=VSS}
-C {devices/lab_pin.sym} 2080 980 0 0 {name=p503 lab=RG}
+C {devices/lab_pin.sym} 2080 980 0 0 {name=p503 lab=RGLOW}
 C {devices/lab_pin.sym} 2120 980 0 0 {name=p504 lab=VSS}
 T {steering at 1/50, the kit minimum width rules out 1/100} 2160 580 0 0 0.2 0.2 {}
-T {10 uA} 2160 960 0 0 0.2 0.2 {}
+T {10 uA, one unit on RGLOW, 7.2/3.6 for 0.5% sigma} 2160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MRST1
 W=2
 L=0.15
@@ -1032,10 +1032,10 @@ C {devices/lab_pin.sym} 2520 630 0 0 {name=p506 lab=RBD1}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=p507 lab=MODE1}
 C {devices/lab_pin.sym} 2520 600 0 0 {name=p508 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 980 0 0 {name=MRBIT1
-W=4.8
-L=1.2
+W=7.2
+L=3.6
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1045,9 +1045,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+T {20 uA, two units} 2560 960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2520 950 0 0 {name=p513 lab=RBD1}
 C {devices/lab_pin.sym} 2520 1010 0 0 {name=p514 lab=VSS}
-C {devices/lab_pin.sym} 2480 980 0 0 {name=p515 lab=RG}
+C {devices/lab_pin.sym} 2480 980 0 0 {name=p515 lab=RGLOW}
 C {devices/lab_pin.sym} 2520 980 0 0 {name=p516 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=MRST2
 W=4
@@ -1221,3 +1222,138 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2800 -730 0 0 {name=l9005 lab=VBD}
 C {devices/lab_pin.sym} 2800 -670 0 0 {name=l9006 lab=VSS}
 T {wire estimate} 2820 -760 0 0 0.2 0.2 {}
+T {low-bit replica gate, on only in test} 4300 80 0 0 0.2 0.2 {}
+T {A 1/100 copy of the 1 and 2 mA bits is a single 2.4 or 4.8 um finger, which falls in narrower model bins than the bits' 12 um fingers and ran 6 to 15% short. A copy of the reference device, in the bits' own fingers, sets RGLOW through ten units instead.} 4300 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MRCOPY
+W=24
+L=1.2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 1070 0 0 {name=p601 lab=RCOPY}
+C {devices/lab_pin.sym} 4320 1130 0 0 {name=p602 lab=VSS}
+C {devices/lab_pin.sym} 4280 1100 0 0 {name=p603 lab=RG}
+C {devices/lab_pin.sym} 4320 1100 0 0 {name=p604 lab=VSS}
+T {100 uA, as MREF, so its fingers bin as the bits'} 4360 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 900 0 0 {name=MRCASCOPY
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 870 0 0 {name=p605 lab=RPDIODE}
+C {devices/lab_pin.sym} 4320 930 0 0 {name=p606 lab=RCOPY}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=p607 lab=VHI}
+C {devices/lab_pin.sym} 4320 900 0 0 {name=p608 lab=VSS}
+T {holds the copy's drain where the units' drains sit} 4360 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 700 0 0 {name=MRPDIODE
+W=320
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 670 0 0 {name=p609 lab=VDD}
+C {devices/lab_pin.sym} 4320 730 0 0 {name=p610 lab=RPDIODE}
+C {devices/lab_pin.sym} 4280 700 0 0 {name=p611 lab=RPDIODE}
+C {devices/lab_pin.sym} 4320 700 0 0 {name=p612 lab=VDD}
+T {lvt for 0.85 V at 1.62 V and -40 C, L=8 so the copy moves under 1% over its drain swing} 4360 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5100 700 0 0 {name=MRPMIRROR
+W=320
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 670 0 0 {name=p613 lab=VDD}
+C {devices/lab_pin.sym} 5120 730 0 0 {name=p614 lab=RGLOW}
+C {devices/lab_pin.sym} 5080 700 0 0 {name=p615 lab=RPDIODE}
+C {devices/lab_pin.sym} 5120 700 0 0 {name=p616 lab=VDD}
+T {as MRPDIODE} 5160 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 900 0 0 {name=MRCASDIODE
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 870 0 0 {name=p617 lab=RGLOW}
+C {devices/lab_pin.sym} 5120 930 0 0 {name=p618 lab=RDIODE}
+C {devices/lab_pin.sym} 5080 900 0 0 {name=p619 lab=VHI}
+C {devices/lab_pin.sym} 5120 900 0 0 {name=p620 lab=VSS}
+T {as MRCASCOPY, at the same current} 5160 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 1100 0 0 {name=MRDIODE
+W=7.2
+L=3.6
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 1070 0 0 {name=p621 lab=RDIODE}
+C {devices/lab_pin.sym} 5120 1130 0 0 {name=p622 lab=VSS}
+C {devices/lab_pin.sym} 5080 1100 0 0 {name=p623 lab=RGLOW}
+C {devices/lab_pin.sym} 5120 1100 0 0 {name=p624 lab=VSS}
+T {ten units at 10 uA} 5160 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 1300 0 0 {name=MROFFLOW
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5120 1270 0 0 {name=p625 lab=RGLOW}
+C {devices/lab_pin.sym} 5120 1330 0 0 {name=p626 lab=VSS}
+C {devices/lab_pin.sym} 5080 1300 0 0 {name=p627 lab=REPB}
+C {devices/lab_pin.sym} 5120 1300 0 0 {name=p628 lab=VSS}
+T {RGLOW to ground while REP_EN is low} 5160 1280 0 0 0.2 0.2 {}
