@@ -494,25 +494,34 @@ rail.
 Pulse codes
 -----------
 
-The delay and amplitude codes that every bench runs at each corner come from
-``make sweep`` (``benches/pe_codes.csv``, records in ``doc/sweeps/``). At each
-corner the sweep runs one laser edge each way for every pair of codes and
-with the pulse off, checks the 12 lowest overshoots on a short pattern, and
-confirms the best three that keep the jitter under 30 ps and both edges
-under 90 ps with PRBS7. It runs the sign-off configuration's own bench
-``sweep`` on the extracted core. The table was swept on 666011c, with the
-circuit of 02c806d and the input edges rounded as described under Curves.
+A part is trimmed once, at 27 C, so the delay and amplitude codes belong to
+the process: every corner and crossing of a process runs that process's row
+of ``benches/pe_codes.csv``. ``make sweep`` chooses each row against all the
+corners and crossings of its process at once, on a committed circuit. At
+every corner it runs one laser edge each way with the pulse off and for
+every pair of codes. A pair is eligible where, at every corner of the
+process, DLY lies strictly inside its range, PEA is above 0, and the
+overshoot lies within 0.5 point of the lowest of DLY - 1, DLY and DLY + 1.
+The three eligible pairs with the lowest worst overshoot then run PRBS7 at
+every corner, and the best pair with no bit error, jitter at most 30 ps and
+edges at most 90 ps becomes the row. Its record in ``doc/sweeps/`` holds
+every run, the chosen pair and its neighbours.
 
-======= === === =================== ====================== ==========================
-Corner  DLY PEA Overshoot, pulse    Overshoot at the codes D's start against the
-                off                                        laser's mid-level crossing
-======= === === =================== ====================== ==========================
-tt      2   7   24.6%               18.3%                  -20 ps
-ss_hot  1   7   15.2%               9.6%                   -46 ps
-ss_cold 1   7   26.3%               19.1%                  -39 ps
-ff_cold 3   7   24.6%               19.1%                  -10 ps
-ff_hot  4   7   20.6%               16.7%                  +20 ps
-======= === === =================== ====================== ==========================
+======= === === ==========================================================
+Process DLY PEA Source
+======= === === ==========================================================
+tt      2   7   ``make sweep`` stages at tt on 96d3939: overshoot 18.3%
+                (24.6% with the pulse off), PRBS7 jitter 24.1 ps
+ss      1   7   not yet swept per process: the codes that the per-corner
+                sweep of 666011c chose at ss_hot and at ss_cold
+ff      3   7   not yet swept per process: the codes that the per-corner
+                sweep of 666011c chose at ff_cold (ff_hot's were DLY 4)
+======= === === ==========================================================
+
+The ss and ff rows were not swept per process, because the predriver and
+the pulse stage are being redesigned for the fall at fast and hot and for the
+pulse gain, which will move the best codes. ``doc/sweeps/ss_hot.csv`` to
+``ff_hot.csv`` are the per-corner records of 666011c that they come from.
 
 Design
 ------

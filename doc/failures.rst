@@ -476,6 +476,54 @@ Pulse gain under 5 points at ff_hot (open)
    0.2 point at ff_hot. A pulse that also aids the falling edge would
    leave room for a heavier pulse there (see Pulse slows the fall).
 
+Pulse saturates on its headroom (open)
+   Single edges on the extracted core at ff_hot, DLY 4, with the pulse
+   stage's nodes saved, show where PEA 5 to 7 goes. At PEA 7 the 100 ohm load
+   holds P at 1.549 V and the ring takes it to 1.032 V, while the cascode,
+   with its gate at VDD, holds XP at 0.849 V. The on pair has 0.252 V against
+   a saturation voltage of 0.272 V, and the P-side cascode 0.195 V against
+   0.247 V at the dip, so the P-side current falls by only 2.46 of 4.57 mA
+   (2.17 of 3.29 mA at PEA 5, 1.52 of 2.00 mA at PEA 3), and the pulse part
+   of the coupler current peaks at 1.31, 1.22 and 0.92 mA. The tails keep
+   0.55 V against 0.30 V at ff_hot, but at 1.62 V the stack has no room left:
+   at ff, 105 C the tail has 0.274 V against 0.301 V, and with slow
+   transistors and low resistors 0.235 V against 0.313 V. With the loads
+   0.6 V and the cascode gates 0.4 V above VDD, on ideal sources in a copy
+   of the extracted netlist, the best codes give 5.67 points at ff_hot,
+   4.80 at ff, 105 C, 1.62 V and 5.24 with slow transistors and low
+   resistors, 1.0 to 1.3 points more at every corner. The core has no supply
+   above VDD but VLD, and feeding the loads from VLD would move about 26 mW
+   off the core supply that the power row measures, so that was not done.
+   The cascode gate at VDD is already the best fixed setting: 4.28 points at
+   ff_hot, 4.18 at 0.1 V above VDD, 3.87 at 0.2 V, 3.47 at 0.3 V and 3.98 at
+   0.1 V below.
+
+Three attempts at the pulse headroom (open)
+   Each was scanned on copies of the extracted netlist at ff_hot, at ff,
+   105 C, 1.62 V and with slow transistors and low resistors, at each
+   corner's best codes (against 4.28, 3.87 and 3.99 points today):
+
+   - cascode gates 0.2 V above VDD: 3.88, 3.51 and 4.32 points, because the
+     ring's dip then starves the cascode before the pulse does;
+   - 75 ohm loads, gates 0.15 V up and 200 ohm snubbers: 4.50, 3.94 and
+     4.38 points, with a 92.0 ps single fall at ff_hot;
+   - D and DD 0.18 V lower (667 ohm common-mode resistors in the last delay
+     cells) with the gates 0.15 V under VDD: 4.88, 3.89 and 3.91 points.
+
+   Loads of 60, 125 and 150 ohm, a 3.5 pF coupler, pairs of 30 to 120 um,
+   cascodes of 200 and 600 um, low-threshold pairs and PMOS clamps or a PMOS
+   source on P gave at most about 4.5 points at ff_hot, the last ones with a
+   fall of 103 to 110 ps. None was drawn.
+
+Snubber at the crossed corners (open)
+   With the pulse off the 150 ohm snubber leaves 32.5% at ss, -40 C, 1.98 V
+   and 30.4% with fast transistors and high resistors. 100 ohm snubbers
+   bring these to 27.7% and 26.5% (19.5% and 19.0% at DLY 1, PEA 7), but the
+   single fall at ff_hot becomes 95.4 ps with the pulse off and 98.4 ps at
+   DLY 4, PEA 7, against 88.8 and 90.7 ps; 120 ohm gives 29.9% and 28.3%
+   with falls of 92.2 and 94.6 ps. The crossings' overshoot therefore waits
+   on a faster fall at fast and hot.
+
 Drawn core
 ----------
 
@@ -603,3 +651,16 @@ Device parameters lost on reset
    A ``save`` of a device parameter (the off switch threshold) does not
    survive ``reset``, so the second run of a loop measured nothing. The bias
    bench saves again after each reset.
+
+Fall timed on the most favourable edge
+   The PRBS7 bench timed the rise and the fall on the edges after the
+   longest runs, where the levels have settled. Timed on every edge of the
+   judged period, the slowest fall at ff_hot (DLY 4, PEA 7) goes into a zero
+   after an isolated one and takes 92.58 ps, against 89.84 ps after the
+   longest run. The bench now times every edge, 20-80% of the settled
+   levels, and reports the slowest rise and fall with the bit they go into.
+
+Sweep candidates read as words
+   The first per-process sweep read its candidate file as one list, so each
+   code became a pair of its own and every PRBS7 deck failed. The file is
+   read one pair a line.

@@ -99,7 +99,12 @@ same command (`.ci/run`):
 
 Both install the Debian packages they use where these are missing (tclsh,
 gnuplot), so they must run as root on a fresh machine. `make test` runs the
-Tcl tests alone. `make sweep` chooses the pulse codes of every corner. `make model-eyes` runs the real-number model
+Tcl tests alone. `make sweep` chooses one pair of pulse codes for each
+process (tt, ss, ff), against every corner and crossing of that process at
+once, on a committed circuit, and writes `benches/pe_codes.csv` and its
+records in `doc/sweeps/`. `make crossed` runs every bench that has a row at
+every corner at the four crossings of the operating ranges and writes
+`doc/crossed.txt`. `make model-eyes` runs the real-number model
 at every corner and draws its PRBS7 eye at tt and its PRBS15 eye at the
 corner where that eye is lowest into `build/model/`. `make treg` runs the
 test register's testbench in Icarus and `make flow` takes the register
