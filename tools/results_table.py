@@ -29,7 +29,7 @@ rows = [
  ("rise_20_80","20-80% rise of the laser-die current (ps)","extracted core"),
  ("fall_20_80","20-80% fall of the laser-die current (ps)","extracted core"),
  ("fullscale_error_mc","full-scale error, mean +/- 3 sigma of 30 samples (%)","extracted core"),
- ("replica_ratio","replica against modulation/100 at MOD 4, 16, 31 (%)","extracted core"),
+ ("replica_ratio","replica against modulation/100, worst of MOD 1 to 31 (%)","extracted core"),
  ("core_power","core power, PRBS7, every code at maximum (mW)","extracted core"),
  ("eye_prbs15_model","PRBS15 eye height against the modulation (%)","model"),
  ("model_dj_agreement","model PRBS7 jitter against the transistors' (ps)","model and extracted core"),
