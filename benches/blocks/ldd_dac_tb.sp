@@ -57,7 +57,7 @@ set supply = $&supply
 destroy all
 
 * static codes
-foreach code 0 1 4 16 31
+foreach code 0 1 2 3 4 16 31
   let c = $code
   alter vmod0 dc = (c - 2 * floor(c / 2)) * $supply
   alter vmod1 dc = (floor(c / 2) - 2 * floor(c / 4)) * $supply
@@ -73,7 +73,7 @@ foreach code 0 1 4 16 31
     echo "itail_ma_$code = $&itail_ma"
     echo "itail_err_pct_$code = $&tail_err"
   end
-  if $code > 1
+  if $code > 0
     let irep_ua = 1e6 * i(vatest)
     let rep_err = 100 * (0.1 * irep_ua - itail_ma) / itail_ma
     echo "irep_ua_$code = $&irep_ua"
