@@ -478,10 +478,11 @@ to 31.06 mApp at MOD 31. Right, the start of D after the data input against DLY
 Left, the overshoot of one edge each way against PEA at each corner's DLY,
 with the level of PE_OFF dashed (``make plot-overshoot``). PEA 0 gives the
 PE_OFF level exactly. Right, the replica current on ATEST against one
-hundredth of the modulation (``make plot-replica``). The replica rows judge
-MOD 4, 16 and 31, where the error stays under 1%. Below MOD 4 the replica
-reads low, by up to 14.1% at MOD 1 (ss_cold), which stands open in
-``signoff/pending``.
+hundredth of the modulation (``make plot-replica`` on 3459362). That picture
+predates the replica's low-bit units and shows the old replica reading low
+below MOD 4, by up to 14.1% at MOD 1 (ss_cold). With the low-bit units the
+swing bench judges every code from 1 to 31 and reads -0.47 to +1.77% over
+the corners and crossings; ``make plot-replica`` has not been rerun.
 
 .. image:: power.png
    :width: 49%
@@ -555,7 +556,11 @@ DAC
 Every bit keeps its gate on its own bias line VBD at every code and is
 switched in its drain, with no dump, so a bit that is off draws nothing and a
 code change moves no gate charge. The 1:100 replica on ATEST follows the same
-scheme. The tails of the predriver, delay line and pulse stage run from a
+scheme. Its copies of bits 2 to 4 are 1/100 of the bits, but a 1/100 copy of
+bits 0 and 1 would fall in a narrower model bin than the bits and read up to
+15% low, so those two are one and two 7.2/3.6 units on a gate of their own,
+set by ten such units carrying a 100 uA copy of the reference device. That
+branch draws 0.2 mA from VDD while REP_EN is high. The tails of the predriver, delay line and pulse stage run from a
 separate copy of the reference, VBN.
 
 Pulse path

@@ -173,14 +173,48 @@ Spike at a bit's turn-on
    on over about 1 ns. At L=1 they took over 3 ns, and the 16 mA bit came on
    so long after the lower bits went off that MOD 15 to 16 missed its 10 ns.
 
-Replica short at the lowest codes (open)
+Replica short at the lowest codes
    ``make plot-replica`` on 3459362 swept MOD 1 to 31 with REP_EN high. The
-   replica rows judge MOD 4, 16 and 31, where the error is under 1%, but the
-   replica copies of bits 0 and 1 give less than a hundredth of their
-   modulation, so the error grows as they carry more of the code: at MOD 1
-   it is -9.4% at tt and -5.8% (ff_hot) to -14.1% (ss_cold) over the
-   corners, and at MOD 3 it is -10.4% at ss_cold. It stands in
-   ``signoff/pending`` and is not mended.
+   replica rows then judged MOD 4, 16 and 31, where the error was under 1%,
+   but at MOD 1 the replica read 9.4% low at tt and 5.8% (ff_hot) to 14.1%
+   (ss_cold) low over the corners. The replicas of bits 0 and 1 were single
+   fingers of 2.4 and 4.8 um at L=1.2, which the kit's models put in
+   narrower width bins than the bits' 12 um fingers: at the bits' gate
+   voltage the 2.4 um finger had a threshold of 0.588 V against 0.574 V and
+   carried 10.3% less current at tt (6.9 to 15.0% over the corners, 3.5 to
+   9.1% for the 4.8 um finger). No 1/100 copy at L=1.2 can share the bits'
+   bin. Bits 0 and 1 are now copied by 7.2/3.6 units on a gate of their own,
+   set by ten such units that carry a 100 uA copy of the reference device at
+   VBD through an lvt PMOS mirror, with cascodes at VHI holding both drains
+   at the same level. The swing bench now judges every code from 1 to 31 and
+   gives -0.47% (ss_cold_1v98, MOD 4) to +1.77% (ff_hot_1v62, MOD 31) over
+   the corners and crossings, and 30 mismatch samples at tt lie within
+   -1.46% to +3.04%.
+
+Replica devices that did not match
+   A 9.6/4.8 device in the bits' width bin read 28 to 42% high over the
+   corners, because the L=1.2 bits' threshold carries a rise that longer
+   devices lack. Four 9.6/1.2 devices in series read 15.6% low at tt, with
+   the lower ones in triode. The whole DAC in 2.4 um fingers made the ratio
+   exact, but raised core power at tt from 44.319 to 44.448 mW and gave a
+   MOD 1 sigma of 2.0% over 30 block samples. Without the cascodes, the
+   copy's drain fell to 0.26 to 0.33 V at ss_cold and read 6 to 7% low.
+
+Replica bench read the low level once
+   Reading the held-low laser level once, at MOD 1, made the MOD 31 error at
+   ff, 105 C, 1.62 V read +1.55% instead of +1.77%, because the off side's
+   current raises the low level by 68 uA between MOD 16 and 31. The bench
+   reads both levels at every code, from operating points with the data
+   held high and low, which agree with the transient within 0.05 point at
+   MOD 1, 2, 3, 16 and 31. It costs about 25% more CPU than the three
+   transients it replaced.
+
+DAC settling after 1 to 31 in the block testbench (open)
+   The DAC block testbench takes 860 ns to come within 2% after a 1 to 31
+   step, with the old and the new netlist alike, which does not agree with
+   the 0.5 to 1 ns of ``Code step settled in microseconds`` above. The
+   whole-circuit code-step bench judges 0 to 31 with data held (590 ns at
+   tt) and 15 to 16 with data running (1.2 ns). Not looked into further.
 
 Delay line and pulse stage
 --------------------------
