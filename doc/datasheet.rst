@@ -80,13 +80,16 @@ Results
 -------
 
 Every figure below comes from one ``.ci/run`` (``make check``) on commit
-cb07991, in a fresh clone with an empty HOME. ``signoff run
+22eedc0, in a fresh clone with an empty HOME. ``signoff run
 signoff/ldd.toml`` simulated ldd_core (switch, cascodes, VCAS replica, pulse
 stage, couplers and snubbers) as its extracted layout, and the predriver,
 the delay line and the DAC as their schematic netlists, with junction areas
-and the wire loads of the floorplan note (``doc/floorplan.rst``). Worst is
-over the five corners unless a corner is named, and the range in brackets is over the corners. The table
-was written by ``tools/results_table.py`` from that run's
+and the wire loads of the floorplan note (``doc/floorplan.rst``). Every
+corner ran its process's pulse codes (Pulse codes, below). The rise and the
+fall are the slowest of every edge of the judged PRBS7 period, and the
+replica row is the worst of every code from 1 to 31. Worst is over the five
+corners unless a corner is named, and the range in brackets is over the
+corners. The table was written by ``tools/results_table.py`` from that run's
 ``build/signoff/ldd/report.json``.
 
 .. list-table::
@@ -110,33 +113,33 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - modulation current at MOD 31 (mApp) (imod_max_code)
      - at least 24
-     - 30.78742
+     - 30.78806
      - ss_hot
      - extracted core
    * - PRBS7 deterministic jitter (ps pp; stretch row at most 30) (dj_prbs7)
      - at most 50
      - 27.5
-     - ss_cold (15.25 to 27.5)
+     - ss_cold (15.04 to 27.5)
      - extracted core
-   * - 20-80% rise of the laser-die current (ps) (rise_20_80)
+   * - 20-80% rise of the laser-die current, slowest of every edge (ps) (rise_20_80)
      - at most 90
-     - 82.8
-     - ss_hot (69.41 to 82.8)
+     - 83.83
+     - ss_hot (69.71 to 83.83)
      - extracted core
-   * - 20-80% fall of the laser-die current (ps) (fall_20_80)
+   * - 20-80% fall of the laser-die current, slowest of every edge (ps) (fall_20_80)
      - at most 90
-     - 89.84
-     - ff_hot (68.86 to 89.84)
+     - 93.78
+     - ff_hot (69.64 to 93.78)
      - extracted core
    * - full-scale error, mean +/- 3 sigma of 30 samples (%) (fullscale_error_mc)
      - at least -5, at most 5
-     - -1.936209
-     - tt vdd=1.62, 3sigma of 30 samples (-1.9362 to 1.6187)
+     - -1.935091
+     - tt vdd=1.62, 3sigma of 30 samples (-1.9351 to 1.6123)
      - extracted core
-   * - replica against modulation/100 at MOD 4, 16, 31 (%) (replica_ratio)
+   * - replica against modulation/100, worst of MOD 1 to 31 (%) (replica_ratio)
      - at least -5, at most 5
-     - -0.915868
-     - ss_cold (-0.91587 to 0.84689)
+     - 1.36437
+     - ff_hot (-0.31574 to 1.3644)
      - extracted core
    * - core power, PRBS7, every code at maximum (mW) (core_power)
      - at most 45
@@ -145,13 +148,13 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - PRBS15 eye height against the modulation (%) (eye_prbs15_model)
      - at least 70
-     - 93.24
-     - ff_hot (93.24 to 97.25)
+     - 92.59
+     - ff_hot (92.59 to 97.25)
      - model
    * - model PRBS7 jitter against the transistors' (ps) (model_dj_agreement)
      - at most 10
      - 1.871
-     - ss_hot (0.6766 to 1.871)
+     - ss_hot (0.6918 to 1.871)
      - model and extracted core
    * - test register testbench mismatches (logic_bench)
      - at most 0
@@ -178,22 +181,27 @@ was written by ``tools/results_table.py`` from that run's
      - 0.2477
      - tt
      - routed, sky130hd
-   * - overshoot at the corner's codes (% of modulation) (ring_overshoot)
+   * - overshoot at the process's codes (% of modulation) (ring_overshoot)
      - at most 20
      - 19.06
      - ss_cold (9.637 to 19.06)
      - extracted core
    * - overshoot with PE_OFF less at the codes (points) (ring_pulse_gain)
      - at least 5
-     - 3.971
-     - ff_hot (3.971 to 7.202)
+     - 4.285
+     - ff_hot (4.285 to 7.202)
      - extracted core
-   * - swept DLY code (sweep_dly_inside)
+   * - overshoot at DLY less the lowest of DLY - 1, DLY, DLY + 1 (points) (ring_dly_best)
+     - at most 0.5
+     - 0
+     - tt
+     - extracted core
+   * - the process's DLY code (ring_dly_inside)
      - at least 1, at most 6
      - 1
-     - ss_hot (1 to 4)
+     - ss_hot (1 to 3)
      - extracted core
-   * - swept PEA code (sweep_pea_on)
+   * - the process's PEA code (ring_pea_on)
      - at least 1
      - 7
      - tt
@@ -205,13 +213,13 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - pulse pairs, largest terminal voltage (V) (ring_pulse_thin_oxide)
      - at most 1.98
-     - 1.769
-     - ff_hot (1.327 to 1.769)
+     - 1.771
+     - ff_hot (1.327 to 1.771)
      - extracted core
    * - stack current sag through the dip (%) (ring_sag)
      - at most 5
-     - 1.583
-     - ff_cold (0.1153 to 1.583)
+     - 1.584
+     - ff_cold (0.1153 to 1.584)
      - extracted core
    * - switch tail at MOD 31, low bound (V) (bias_tail)
      - at least 0.35
@@ -225,37 +233,37 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - cascode Vds less Vdsat (V) (bias_cascode_margin)
      - at least 0.05
-     - 0.0755997
+     - 0.0755995
      - ff_hot (0.0756 to 0.28286)
      - extracted core
    * - switch Vds less Vdsat (V) (bias_switch_margin)
      - at least 0.05
-     - 0.0551355
-     - ss_hot (0.055135 to 0.31566)
+     - 0.0551281
+     - ss_hot (0.055128 to 0.31564)
      - extracted core
    * - DAC bits' Vds less Vdsat in the crossing (V) (bias_bit_margin_edge)
      - at least 0
-     - 0.0373231
-     - ss_hot (0.037323 to 0.11161)
+     - 0.0376214
+     - ss_hot (0.037621 to 0.11162)
      - extracted core
    * - switch drain above the tail (V) (bias_switch_headroom)
      - at least 0.2
-     - 0.300494
-     - ss_hot (0.30049 to 0.42443)
+     - 0.300488
+     - ss_hot (0.30049 to 0.42441)
      - extracted core
    * - off switch device under threshold (V) (bias_off_margin)
      - at least 0.1
-     - 0.288716
-     - ff_hot (0.28872 to 0.39716)
+     - 0.288583
+     - ff_hot (0.28858 to 0.39715)
      - extracted core
    * - switch pair, largest terminal voltage (V) (bias_thin_oxide)
      - at most 1.98
-     - 1.90553
-     - ff_hot (1.6097 to 1.9055)
+     - 1.90554
+     - ff_hot (1.6098 to 1.9055)
      - extracted core
    * - span of D's start over DLY (ps) (delay_span)
      - at least 120
-     - 130.38
+     - 130.381
      - ff_cold (130.38 to 178.63)
      - extracted core
    * - largest step of D's start (ps) (delay_step)
@@ -265,8 +273,8 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - smallest step of D's start (ps) (delay_monotonic)
      - at least 0
-     - 17.086
-     - ff_cold (17.086 to 22.116)
+     - 17.0855
+     - ff_cold (17.085 to 22.116)
      - extracted core
    * - DD - D, shortest (ps) (delay_width_low)
      - at least 100
@@ -280,13 +288,13 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - VBN after MOD 15 to 16 (%) (codestep_bias)
      - at most 5
-     - 0.638378
-     - ss_hot (0.10861 to 0.63838)
+     - 0.643932
+     - ss_hot (0.10191 to 0.64393)
      - extracted core
    * - settling after MOD 15 to 16 (ns) (codestep_settle)
      - at most 10
-     - 3.628
-     - ss_hot (1.166 to 3.628)
+     - 1.232
+     - ss_hot (1.167 to 1.232)
      - extracted core
    * - settling after MOD 0 to 31, data held (ns) (codestep_up_settle)
      - at most 1000
@@ -295,8 +303,8 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - settling after MOD 31 to 0, data held (ns) (codestep_down_settle)
      - at most 1000
-     - 2.2281
-     - ss_hot (1.6324 to 2.2281)
+     - 2.2277
+     - ss_hot (1.6391 to 2.2277)
      - extracted core
    * - core power at MOD 0 (mW) (power_mod0)
      - at most 45
@@ -305,58 +313,58 @@ was written by ``tools/results_table.py`` from that run's
      - extracted core
    * - forced high against the held level (% of modulation) (force_high)
      - at least -2, at most 2
-     - -0.01693475
-     - ff_hot (-0.016935 to -0.00035729)
+     - -0.0167737
+     - ff_hot (-0.016774 to -0.00029232)
      - extracted core
    * - forced low against the held level (% of modulation) (force_low)
      - at least -2, at most 2
-     - -0.06590358
-     - ss_hot (-0.065904 to 0.0015783)
+     - -0.0639208
+     - ss_hot (-0.063921 to 0.001997)
      - extracted core
    * - feedthrough while forced (% of modulation) (force_feedthrough)
      - at most 2
-     - 0.03757196
-     - ff_hot (0.021536 to 0.037572)
+     - 0.03721769
+     - ff_hot (0.021471 to 0.037218)
      - extracted core
    * - forced high through the register (% of modulation) (cosim_force_high)
      - at least -2, at most 2
-     - 0.02089
+     - 0.02092
      - tt
      - extracted core, register in d_cosim
    * - forced low through the register (% of modulation) (cosim_force_low)
      - at least -2, at most 2
-     - -0.01317
+     - -0.01222
      - tt
      - extracted core, register in d_cosim
    * - feedthrough, forced through the register (%) (cosim_force_feedthrough)
      - at most 2
-     - 0.2005
+     - 0.2011
      - tt
      - extracted core, register in d_cosim
    * - PE_OFF through the register, overshoot change (points) (cosim_pulse_gain)
      - at least 5
-     - 6.442
+     - 6.44
      - tt
      - extracted core, register in d_cosim
    * - ATEST with REP_EN through the register (%) (cosim_replica)
      - at least -5, at most 5
-     - -0.4847
+     - 0.302
      - tt
      - extracted core, register in d_cosim
    * - ATEST with REP_EN low (uA) (cosim_replica_off)
      - at least -0.5, at most 0.5
-     - 2.826e-05
+     - 2.865e-05
      - tt
      - extracted core, register in d_cosim
    * - short-pattern jitter, each of 10 mismatch samples (ps) (jitter_mismatch)
      - at most 30
-     - 23.35
-     - tt sample 1 (15.08 to 23.35)
+     - 23.19
+     - tt sample 8 (15.06 to 23.19)
      - extracted core
    * - replica error, each of 30 mismatch samples (%) (replica_mismatch)
      - at least -5, at most 5
-     - 2.61731
-     - tt sample 8 (-1.4312 to 2.6173)
+     - 3.04087
+     - tt sample 14 (-1.4572 to 3.0409)
      - extracted core
 
 The drawn core has its own configuration, ``signoff/ldd_core.toml``: zero
@@ -365,10 +373,12 @@ ldd_switch, ldd_pulse and ldd_core, LVS matched for all three, and the
 coupling from P to OUTP against PN to OUTN (MIM and extracted wiring)
 equal to 0.00% (coupling_balance, at most 1%). That run ended
 SIGNOFF PASS. The run of ``signoff/ldd.toml`` ended SIGNOFF OPEN, because
-the pulse gain at ff_hot misses its row (3.97 points against 5). That row
-stands in ``signoff/pending`` with three recorded attempts, together with
-two open items of the project's own: the crossed corners
-(``doc/crossed.txt``) and the replica at MOD 1 to 3 (Curves).
+two rows miss and stand in ``signoff/pending``: the fall at ff_hot, timed on
+every edge (93.78 ps against 90), and the pulse gain at ff_hot (4.29 points
+against 5), with its recorded attempts. The list also holds the open items of
+the project's own: the crossed corners (``doc/crossed.txt``), the ss and ff
+code rows not yet swept per process, the 85 ps edge rows and the tail
+referred to devices.
 
 Each planted fault was caught in the same run:
 
@@ -401,43 +411,43 @@ The model against the transistors at each corner, from the same run
      - 23.02
      - 24.11
      - 1.089
-     - 70.59, 70.46
-     - 75.99, 75.92
-     - 35.2
+     - 70.76, 71.06
+     - 76.82, 77.65
+     - 37.5
    * - ss_hot
      - 94.38
      - 21.3
      - 23.17
      - 1.871
-     - 85.66, 82.8
-     - 81.76, 78.19
-     - 42
+     - 88.07, 83.83
+     - 82, 78.38
+     - 34.3
    * - ss_cold
      - 94.3
      - 25.94
      - 27.5
      - 1.555
-     - 71.02, 70.86
-     - 69.77, 68.86
-     - 33.1
+     - 71.3, 71.2
+     - 69.77, 69.64
+     - 38.6
    * - ff_cold
      - 97.25
-     - 20.99
+     - 21
      - 22.61
-     - 1.615
-     - 70.59, 69.41
-     - 75.94, 74.03
-     - 33.6
+     - 1.616
+     - 70.66, 69.71
+     - 76.6, 75.94
+     - 42.8
    * - ff_hot
-     - 93.24
-     - 14.58
-     - 15.25
-     - 0.6766
-     - 73.37, 72.91
-     - 89.48, 89.84
-     - 32.7
+     - 92.59
+     - 14.35
+     - 15.04
+     - 0.6918
+     - 75.06, 75.26
+     - 92.31, 93.78
+     - 43.2
 
-A PRBS15 run of the model took 33 to 42 s of CPU on one thread, and a
+In the CI run on cb07991 a PRBS15 run of the model took 33 to 42 s of CPU on one thread, and a
 transistor PRBS7 run 179 to 191 s, with every core of the machine busy. At
 every corner the model's parameters were read from its own block runs, and
 no slow settling over 0.2% of the modulation was found after the 20-bit

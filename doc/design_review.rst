@@ -350,3 +350,18 @@ extracted layout, except the pulse gain of C1 at ff_hot (3.97 points against
 5), which stands in ``signoff/pending`` with its three attempts. C6 is run as
 ``make eye`` and ``make check`` in a fresh clone with an empty HOME. The
 model bench covers the compliance part of R2 at every corner.
+
+In ``.ci/run`` on 22eedc0 the entries of the second review stand as
+follows. L5 and L7 are covered and met: the swing bench judges every code
+from 1 to 31 (worst +1.36% at ff_hot, and -0.47 to +1.77% over the
+corners and crossings in the swing runs on the low-bit units), the bias,
+swing and code-step decks run the process's codes, and the finger merge
+fails on a parameter it would drop. L3 is covered by the ring bench at
+DLY - 1, DLY and DLY + 1, met at every corner, but only the tt row of the
+code table has been chosen by the per-process sweep. L2 is measured on every
+edge and open: the fall at ff_hot is 93.78 ps. L4 is open, with no tail
+mismatch row yet. P4 is open after three further attempts on copies of the
+extracted netlist (``doc/failures.rst``, Pulse saturates on its headroom),
+and the crossed corners have not been rerun at the process codes. For P5,
+that run took 2809 s (46.8 min) on 8 cores while sharing the machine with two design
+runs.

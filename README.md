@@ -35,36 +35,41 @@ test register and the real-number model.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on commit cb07991, in a fresh
+Every figure below comes from one `.ci/run` on commit 22eedc0, in a fresh
 clone with an empty HOME. ldd_core was simulated as its extracted layout,
-the other blocks as schematics with estimated wire loads. Worst is over the
-five corners unless a corner is named. The datasheet lists every row.
+the other blocks as schematics with estimated wire loads, and every corner
+ran its process's pulse codes. Rise and fall are the slowest of every edge
+of the judged PRBS7 period. Worst is over the five corners unless a corner
+is named. The datasheet lists every row.
 
 | row | limit | worst | where | simulated as |
 |---|---|---|---|---|
 | PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | extracted core |
 | modulation current at MOD 31 | at least 24 mApp | 30.79 mApp | ss_hot | extracted core |
 | PRBS7 deterministic jitter | at most 50 ps (stretch 30 ps) | 27.5 ps | ss_cold | extracted core |
-| 20-80% rise | at most 90 ps | 82.8 ps | ss_hot | extracted core |
-| 20-80% fall | at most 90 ps | 89.84 ps | ff_hot | extracted core |
-| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -1.94% to +1.62% | tt, 1.62 V | extracted core |
-| replica against modulation/100 (MOD 4, 16, 31) | +/-5% | -0.92% | ss_cold | extracted core |
+| 20-80% rise, every edge | at most 90 ps | 83.83 ps | ss_hot | extracted core |
+| 20-80% fall, every edge | at most 90 ps | 93.78 ps (open) | ff_hot | extracted core |
+| full-scale error, mean +/- 3 sigma of 30 samples | +/-5% | -1.94% to +1.61% | tt, 1.62 V | extracted core |
+| replica against modulation/100, every code from 1 to 31 | +/-5% | +1.36% | ff_hot | extracted core |
 | core power, PRBS7, every code at maximum | at most 45 mW | 44.32 mW | tt | extracted core |
-| PRBS15 eye height of the model | at least 70% | 93.24% | ff_hot | model |
+| PRBS15 eye height of the model | at least 70% | 92.59% | ff_hot | model |
 | model against transistors, PRBS7 jitter | at most 10 ps | 1.87 ps | ss_hot | model and extracted core |
 | test register testbench, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
 | flow violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 ns | 0, 12.78 ns, 0.248 ns | | routed on sky130hd |
-| overshoot with PE_OFF less at the corner's codes (the project's own) | at least 5 points | 3.97 points (open) | ff_hot | extracted core |
+| overshoot with PE_OFF less at the process's codes (the project's own) | at least 5 points | 4.29 points (open) | ff_hot | extracted core |
 
-`signoff run signoff/ldd.toml` ends SIGNOFF OPEN: the pulse gain at ff_hot
-(3.97 points against 5) misses its row and stands in `signoff/pending`
-with three recorded attempts, beside two open items of the project's own
-(the crossed corners and the replica at MOD 1 to 3). `signoff run
-signoff/ldd_core.toml` ends SIGNOFF PASS. `.ci/run` took 1525 s (25.4 min) on 8 cores.
+`signoff run signoff/ldd.toml` ends SIGNOFF OPEN: the fall at ff_hot
+(93.78 ps against 90, timed on every edge) and the pulse gain at ff_hot
+(4.29 points against 5) miss their rows and stand in `signoff/pending`,
+beside the open items of the project's own (the crossed corners, the ss and
+ff codes not yet swept per process, the 85 ps edge rows and the tail
+referred to devices). `signoff run signoff/ldd_core.toml` ends SIGNOFF PASS.
+That `.ci/run` shared the machine with two design runs and took 2809 s (46.8 min).
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The eye above is that of `make eye` on cb07991.
+The eye above is that of `make eye` on cb07991, where the fall was timed after
+the longest run only.
 
 ## Tools
 
