@@ -63,6 +63,10 @@ load                                 laser die (diode of 1.10 V at 30 mA and
                                      a ferrite bead (1 uH parallel 600 ohm)
 ==================================== ========================================
 
+The figures hold once the bias has settled after VDD, VLD and IREF are up.
+Until then a DAC bit that is on can carry far more than its set current, so
+MOD is held at 0 during power-up.
+
 Every figure is judged at five corners. The laser and its bias tee belong to
 the testbench (``benches/laser.sp``), never to the macro.
 
@@ -291,17 +295,17 @@ corners. The table was written by ``tools/results_table.py`` from that run's
      - 0.643932
      - ss_hot (0.10191 to 0.64393)
      - extracted core
-   * - settling after MOD 15 to 16 (ns) (codestep_settle)
+   * - settling after MOD 15 to 16, each data bit to 2% of 16 mA (ns) (codestep_settle)
      - at most 10
      - 1.232
      - ss_hot (1.167 to 1.232)
      - extracted core
-   * - settling after MOD 0 to 31, data held (ns) (codestep_up_settle)
+   * - settling after MOD 0 to 31, data held, to 2% of the final die current (ns) (codestep_up_settle)
      - at most 1000
      - 624.726
      - ff_hot (546.94 to 624.73)
      - extracted core
-   * - settling after MOD 31 to 0, data held (ns) (codestep_down_settle)
+   * - settling after MOD 31 to 0, data held, to 2% of the final die current (ns) (codestep_down_settle)
      - at most 1000
      - 2.2277
      - ss_hot (1.6391 to 2.2277)
@@ -764,9 +768,8 @@ Turning the pulse stage off dips the laser current by 1.7 mA for about
 2 ns. The REP_EN command, which also clears PE_OFF, lifts it by 0.9 mA,
 and the lift decays over about 10 ns. REP_EN connects the replica's gates
 to the bits' bias line VBD, which dips by about 1.2 mV and takes about a
-microsecond to recover. ATEST reaches 90% of its final current 7 ns after
-the update, 99% after 74 ns and 99.9% after 640 ns, so the run ends 1.5 us
-after the update.
+microsecond to recover. The replica's two low-bit units follow REP_EN more
+slowly than its other bits, so the bench reads ATEST 1.5 us after the update.
 
 .. image:: test_pins.png
 

@@ -266,8 +266,8 @@ The landed design (every locked row met at the five corners with ldd_core
 extracted) was run again on a clean clone and its benches read for where
 their figures come from. A further review worked cases through the plan of
 the second phase from the kit's model cards and the landed figures. The
-entries below are those of that work that the operating range covers; the
-power-up fault and the model's parameters are listed with their own work.
+entries below are those of that work that the operating range and power-up
+cover; the model's parameters are listed with their own work.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +278,12 @@ power-up fault and the model's parameters are listed with their own work.
      - severity
      - fix
      - covered by
+   * - L1
+     - With the codes set, bits that are on are overdriven while the bias
+       comes up, nearly doubling the laser current.
+     - can destroy the laser
+     - MOD held at 0 during power-up until a bias-ready block is built.
+     - ``signoff/pending`` (power-up)
    * - L2
      - The fall was timed on the edge after the longest run. Timed on every
        edge, the falls after isolated ones at ff_hot take 92.3 to 92.6 ps,

@@ -42,6 +42,12 @@ ran its process's pulse codes. Rise and fall are the slowest of every edge
 of the judged PRBS7 period. Worst is over the five corners unless a corner
 is named. The datasheet lists every row.
 
+The figures hold once the bias has settled after VDD, VLD and IREF are up.
+Until then a DAC bit that is on can carry far more than its set current, so
+MOD is held at 0 during power-up. The replica's two low-bit units follow
+REP_EN more slowly than its other bits, so ATEST is read 1.5 us after the
+update that sets REP_EN.
+
 | row | limit | worst | where | simulated as |
 |---|---|---|---|---|
 | PRBS7 bit errors (function_tt, function) | 0 | 0 | every corner | extracted core |
